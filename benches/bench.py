@@ -1,0 +1,256 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trng import measure  # noqa: E402
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+LEVELS = ["spice/trng_core.spice", "spice/shil_trng.spice"]
+LEAVES = ["trng_bias", "trng_ring5", "trng_ring3", "trng_syncinv", "trng_tgate", "trng_sampler"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench through its environment."""
+
+    def __init__(self):
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(k)]
+        if missing:
+            raise BenchError("not run by signoff: %s unset" % ", ".join(missing))
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        if not re.search(r"^\.temp\s", self.header, re.M):
+            raise BenchError("header has no .temp line")
+
+    @classmethod
+    def typical(cls, folder):
+        """The typical corner for the project's own characterisation, outside signoff."""
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+        header = "\n".join([f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
+                            f".lib {models}/cornerCAP.lib cap_typ", ".temp 25", ".param vdd=1.2"])
+        (folder / "header.spice").write_text(header + "\n")
+        cells = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in LEAVES)
+        (folder / "cells.spice").write_text(cells)
+        env = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+               "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt"}
+        saved = {k: os.environ.get(k) for k in env}
+        os.environ.update(env)
+        try:
+            return cls()
+        finally:
+            for key, value in saved.items():
+                if value is None:
+                    os.environ.pop(key, None)
+                else:
+                    os.environ[key] = value
+
+    def header_at(self, temp=None):
+        if temp is None:
+            return self.header
+        return re.sub(r"^\.temp\s.*$", ".temp %g" % temp, self.header, flags=re.M)
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += ["osdi %s" % (OSDI / name) for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(corner, name, body, temp=None):
+    """Write NAME.sp around BODY with the corner's models and cells, run it, and return its log."""
+    folder = corner.dir
+    spiceinit(folder)
+    deck = [f"* {name}", corner.header_at(temp), f".include {corner.netlist}", f".include {STDCELLS}"]
+    deck += [f".include {ROOT / level}" for level in LEVELS]
+    deck += [body, ".end", ""]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = re.search(r"^(Error|ERROR).*$|fatal error|Timestep too small|simulation\(s\) aborted", log, re.M)
+    if result.returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed on {path}: {fatal.group(0) if fatal else 'exit %d' % result.returncode}")
+    return log
+
+
+def waves(corner, name, vectors):
+    return measure.read_wrdata(corner.dir / f"{name}.txt", vectors)
+
+
+def pins(code):
+    from trng import trim
+    return trim.pins(code)
+
+
+def source(node, wave):
+    """A bench input: PWL source through 1 kOhm, as a pad or a flop would drive it."""
+    return f"V{node} {node}_src 0 {wave}\nR{node} {node}_src {node} 1k"
+
+
+def core_bench(tag, code, ext_delay, closure, stop, cal=False, sampler=False):
+    """Bias, core, divider and (optionally) sampler and retime flop, as the lower levels of the macro.
+
+    The injection ring starts ext_delay after the bias, closure closes the injection and starts ring5.
+    """
+    t = tag
+    bits = pins(code)
+    on = 0 if cal else 1
+    lines = [
+        f"* CORE COPY {t}",
+        source(f"en{t}", "pwl(0 0 1n 0 1.05n {vdd})"),
+        source(f"ext_en{t}", f"pwl(0 0 {ext_delay:.6g} 0 {ext_delay + 50e-12:.6g} {{vdd}})"),
+        source(f"run{t}", f"pwl(0 0 {closure:.6g} 0 {closure + 50e-12:.6g} {{vdd}})"),
+        source(f"inj{t}", f"pwl(0 0 {closure:.6g} 0 {closure + 50e-12:.6g} {{{on}*vdd}})"),
+        f"Xinjb{t} inj_b{t} inj{t} vdrv 0 sg13g2_inv_1",
+    ]
+    for index, bit in enumerate(bits):
+        lines.append(source(f"trim{index}_{t}", f"dc {{{bit}*vdd}}"))
+    lines += [
+        f"Xbias{t} vdd 0 en{t} vbn{t} vbp{t} trng_bias",
+        f"Xcore{t} vdd 0 vbn{t} vbp{t} ext_en{t} run{t} inj{t} inj_b{t} "
+        + " ".join(f"trim{i}_{t}" for i in range(4)) + f" outp{t} outn{t} ext_clk{t} trng_core",
+        f"Xdiv{t} div{t} div_b{t} ext_clk{t} div_b{t} ext_en{t} vdd 0 sg13g2_dfrbp_1",
+    ]
+    if sampler:
+        lines += [
+            f"Xgate{t} sample_clk{t} div{t} inj{t} vdd 0 sg13g2_lgcp_1",
+            f"Xsampler{t} vdd 0 sample_clk{t} outp{t} outn{t} decision{t} decision_b{t} trng_sampler",
+            f"Xretime{t} bit{t} bit_b{t} div_b{t} decision{t} ext_en{t} vdd 0 sg13g2_dfrbp_1",
+            f"Xload_bit{t} load_bit{t} bit{t} vdrv 0 sg13g2_buf_1",
+        ]
+    else:
+        lines += [f"Xload_p{t} load_p{t} outp{t} vdrv 0 sg13g2_buf_1", f"Xload_n{t} load_n{t} outn{t} vdrv 0 sg13g2_buf_1"]
+    lines.append(f"Xload_div{t} load_div{t} div{t} vdrv 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def supplies():
+    return "Vdd vdd 0 {vdd}\nVdrv vdrv 0 {vdd}"
+
+
+def transient(step, stop, name, vectors):
+    saved = " ".join(vectors)
+    return "\n".join([
+        ".option method=gear reltol=1e-4",
+        f".save {saved}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.3g} {stop:.6g}",
+        f"wrdata {name}.txt {saved}",
+        ".endc",
+    ])
+
+
+# A 10 ps maximum step puts both ring frequencies within 0.07% of a 2 ps run, and their difference
+# within 0.01%, because the two rings share the step error (tt, 80 ns free-running).
+STEP = 10e-12
+
+
+def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra=""):
+    """Both rings free-running with the injection open, as in count mode."""
+    vectors = ["v(outp0)", "v(div0)"]
+    body = "\n".join([supplies(), core_bench("0", code, 2e-9, 2e-9, stop, cal=True), extra,
+                      transient(STEP, stop, name, vectors)])
+    run(corner, name, body, temp)
+    t, v = waves(corner, name, vectors)
+    f_osc = measure.frequency(t, v["v(outp0)"], corner_mid(corner), start, stop)
+    f_ext = 2 * measure.frequency(t, v["v(div0)"], corner_mid(corner), start, stop)
+    return f_osc, f_ext
+
+
+def corner_mid(corner):
+    return corner.vdd / 2
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def lock_run(corner, name, code, ext_delay=10e-9, closure=60e-9, after=80e-9, temp=None, extra="", sampler=False):
+    """One closure with the given code; returns the Settle result, or None when ring5 does not lock."""
+    stop = closure + after
+    vectors = ["v(outp0)", "v(div0)"] + (["v(bit0)", "v(sample_clk0)"] if sampler else [])
+    body = "\n".join([supplies(), core_bench("0", code, ext_delay, closure, stop, sampler=sampler), extra,
+                      transient(STEP, stop, name, vectors)])
+    run(corner, name, body, temp)
+    t, v = waves(corner, name, vectors)
+    level = corner_mid(corner)
+    ring = measure.edges(t, v["v(outp0)"], level, "rise")
+    reference = measure.edges(t, v["v(div0)"], level, "rise")
+    try:
+        settle = measure.settle_time(ring, reference, closure, stop)
+    except measure.NotLocked:
+        settle = None
+    bit = None
+    if sampler:
+        bit = int(v["v(bit0)"][-1] > level)
+    return settle, bit
+
+
+def detune(ring5_ff=0.0, ring3_ff=0.0, tag="0"):
+    """Bench-only capacitors on the ring nodes that move f_osc - f_ext/2 for characterisation."""
+    lines = []
+    if ring5_ff:
+        lines += [f"Cdet5_{n} xcore{tag}.xring5.{n} 0 {ring5_ff:g}f" for n in ("n1", "n2", "n3", "n4")]
+        lines.append(f"Cdet5_inj xcore{tag}.inj 0 {ring5_ff:g}f")
+    if ring3_ff:
+        lines += [f"Cdet3_{n} xcore{tag}.xring3.{n} 0 {ring3_ff:g}f" for n in ("n1", "n2", "n3")]
+    return "\n".join(lines)
+
+
+TABLE = ROOT / "trng" / "lock_range.csv"
+TRIM_TEMP = 25.0
+
+
+def production_code(corner):
+    """The code that production test would give this part: count at 25 C with the corner's process and supply."""
+    from trng import count, trim
+    f_osc, f_ext = free_running(corner, "count", temp=TRIM_TEMP)
+    reading = count.count(f_osc, f_ext)
+    code = trim.choose(reading.delta, reading.n_osc, trim.load_table(TABLE))
+    print(f"count at {TRIM_TEMP:g} C: n_osc {reading.n_osc}, delta {reading.delta}, code {code}")
+    return code, reading
+
+
+def top_bench(code, en_rise=0.0, en_fall=None, stop=605e-9, closures=(100e-9, 300e-9, 500e-9), high=100e-9):
+    """The whole macro with its bench drivers: sw_clk through a kit buffer, static inputs through 1 kOhm."""
+    en = f"pwl(0 0 {en_rise:.6g} 0 {en_rise + 50e-12:.6g} {{vdd}}"
+    if en_fall is not None:
+        en += f" {en_fall:.6g} {{vdd}} {en_fall + 50e-12:.6g} 0"
+    en += ")"
+    points = ["0 0"]
+    for start in closures:
+        points += [f"{start:.6g} 0", f"{start + 50e-12:.6g} {{vdd}}", f"{start + high:.6g} {{vdd}}",
+                   f"{start + high + 50e-12:.6g} 0"]
+    lines = [supplies(), source("en", en), source("cal", "dc 0"),
+             f"Vsw sw_src 0 pwl({' '.join(points)})",
+             "Xsw_drv sw_clk sw_src vdrv 0 sg13g2_buf_2"]
+    for index, bit in enumerate(pins(code)):
+        lines.append(source(f"trim{index}", f"dc {{{bit}*vdd}}"))
+    lines += ["Xtop vdd 0 en sw_clk cal trim0 trim1 trim2 trim3 rnd osc_clk div_clk shil_trng",
+              "Xload_rnd load_rnd rnd vdrv 0 sg13g2_buf_1",
+              "Xload_osc load_osc osc_clk vdrv 0 sg13g2_buf_1",
+              "Xload_div load_div div_clk vdrv 0 sg13g2_buf_1"]
+    return "\n".join(lines)

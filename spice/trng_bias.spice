@@ -1,0 +1,62 @@
+.subckt trng_bias vdd vss en vbn vbp
+
+* ENABLE INVERTER
+* minimum: drives two small gates
+XMinvp en_b en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* minimum
+XMinvn en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* REFERENCE BRANCH
+* about 17 mV drop at 5 uA; long to cut its sleep leakage into the vbn clamp
+XMhead top en_b vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 140 kOhm in six legs: (1.2 V - header - vbn 0.48 V) / 5 uA at 260 Ohm/sq
+XRref top vbn vss rppd w=0.5u l=45.3u b=5
+* one NMOS unit: the reference is Iunit itself; l=2u puts the unit at gm/id 7.9 (gmid_nmos), for matching of the starve devices
+XMdiode vbn vbn foot vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wide: 0.3 mV drop at 5 uA, which moves the mirror ratio by under 0.5%
+XMfoot foot en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* PMOS MIRROR
+* 2 units: the vbp branch needs 2 x Iunit to slew 40 PMOS gates within 20 ns
+XMmirror1 mirror vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* unit 2 of 2
+XMmirror2 mirror vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* stacks the mirror in sleep, which leaks 13 nA a unit at ff 85 C with vbp at vdd;
+* about 40 mV drop in use
+XMswitch vbp en mirror vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS unit 1 of 2: w=1u l=1u, the rings' PMOS starve unit at 5 uA
+XMpdiode1 vbp vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* unit 2 of 2
+XMpdiode2 vbp vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* START-UP KICK
+* A 70 fF capacitor charged to vdd in sleep is shared onto vbn when en rises, which
+* lifts vbn near its final value at once, so the PMOS branch starts without waiting
+* for the resistor to charge the 40 gates. It stays on vbn as a load to vss, not to vdd,
+* so no supply noise reaches vbn through it. A larger kick overshoots at ss 85 C.
+* minimum: recharges the kick capacitor in sleep
+XMpre kick en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 2x minimum: shares the charge within about 1 ns; short, as long NMOS leak more here
+XMshare vbn en kick vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 70 fF against about 220 fF on vbn: a 0.26 V kick at 1.08 V
+XCkick kick vss cap_cmim w=6.8u l=6.8u
+
+* SLEEP CLAMPS
+* minimum: carries only the header leakage
+XMclampn vbn en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* minimum: carries only leakage
+XMclampp vbp en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* WIRE LOADS
+* en_b: inverter to header and clamp, about 10 um
+Ccw_en_b en_b vss 1f
+* top: header to resistor, about 5 um
+Ccw_top top vss 0.5f
+* foot: wide footer drain under both diode units, about 10 um
+Ccw_foot foot vss 1f
+* mirror: short strap from the mirror pair to the switch
+Ccw_mirror mirror vss 0.5f
+* kick: switch to capacitor, about 5 um
+Ccw_kick kick vss 0.5f
+
+.ends trng_bias
