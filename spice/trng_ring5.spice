@@ -9,7 +9,7 @@ XMps1 p1 vbp vdd vdd sg13_lv_pmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.
 XMp1 n1 inj p1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch only: 105 uA at full gate drive (gmid_nmos l=0.13u), far above the starve current
 XMn1 n1 inj g1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch only
 XMg1 g1 run s1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ run gate in every stage, so all stages and both rings are alike
-XMns1 s1 vbn vss vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=4.98u pd=4.98u $ 1.65 NMOS units, 8 uA (unit 4.9 uA at gm/id 7.9, gmid_nmos l=2u): f_osc 4% below f_ext/2, where the lock ranges sit
+XMns1 s1 vbn vss vss sg13_lv_nmos w=1.61u l=2u as=0.547p ad=0.547p ps=3.9u pd=3.9u $ 1.61 NMOS units, 8 uA (unit 4.9 uA at gm/id 7.9, gmid_nmos l=2u): f_osc 5.5% below f_ext/2, mid-way in the lock ranges
 XMh1 n1 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold high while stopped
 
 * STAGE 2 (n1 to n2)
@@ -17,7 +17,7 @@ XMps2 p2 vbp vdd vdd sg13_lv_pmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.
 XMp2 n2 n1 p2 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
 XMn2 n2 n1 g2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
 XMg2 g2 run s2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
-XMns2 s2 vbn vss vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=4.98u pd=4.98u $ as stage 1
+XMns2 s2 vbn vss vss sg13_lv_nmos w=1.61u l=2u as=0.547p ad=0.547p ps=3.9u pd=3.9u $ as stage 1
 XMh2 n2 runb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ hold low while stopped
 
 * STAGE 3 (n2 to n3)
@@ -25,7 +25,7 @@ XMps3 p3 vbp vdd vdd sg13_lv_pmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.
 XMp3 n3 n2 p3 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
 XMn3 n3 n2 g3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
 XMg3 g3 run s3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
-XMns3 s3 vbn vss vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=4.98u pd=4.98u $ as stage 1
+XMns3 s3 vbn vss vss sg13_lv_nmos w=1.61u l=2u as=0.547p ad=0.547p ps=3.9u pd=3.9u $ as stage 1
 XMh3 n3 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold high while stopped
 
 * STAGE 4 (n3 to n4)
@@ -33,7 +33,7 @@ XMps4 p4 vbp vdd vdd sg13_lv_pmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.
 XMp4 n4 n3 p4 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
 XMn4 n4 n3 g4 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
 XMg4 g4 run s4 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
-XMns4 s4 vbn vss vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=4.98u pd=4.98u $ as stage 1
+XMns4 s4 vbn vss vss sg13_lv_nmos w=1.61u l=2u as=0.547p ad=0.547p ps=3.9u pd=3.9u $ as stage 1
 XMh4 n4 runb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ hold low while stopped
 
 * STAGE 5 (n4 to inj)
@@ -41,7 +41,7 @@ XMps5 p5 vbp vdd vdd sg13_lv_pmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.
 XMp5 inj n4 p5 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
 XMn5 inj n4 g5 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
 XMg5 g5 run s5 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as stage 1
-XMns5 s5 vbn vss vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=4.98u pd=4.98u $ as stage 1
+XMns5 s5 vbn vss vss sg13_lv_nmos w=1.61u l=2u as=0.547p ad=0.547p ps=3.9u pd=3.9u $ as stage 1
 XMh5 inj run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold high while stopped
 
 * TAP INVERTERS

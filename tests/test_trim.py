@@ -94,9 +94,9 @@ def test_pins():
         ("lock_table_bad_header.csv", 1, "header"),
         ("lock_table_missing_code.csv", None, "code 3 missing"),
         ("lock_table_non_numeric.csv", 4, "not a number"),
-        ("lock_table_low_positive.csv", 2, "low must be below zero"),
-        ("lock_table_high_negative.csv", 3, "high must be above zero"),
-        ("lock_table_shrinking.csv", 5, "does not contain"),
+        ("lock_table_reversed.csv", 2, "low must be below high"),
+        ("lock_table_high_negative.csv", 3, "low must be below high"),
+        ("lock_table_plus_one.csv", 5, "does not hold it"),
         ("lock_table_short_row.csv", 3, "expected 3 fields"),
     ],
 )
@@ -129,12 +129,27 @@ def test_cli_rejected():
 
 
 def test_cli_bad_table(capsys):
-    arguments = ["--table", str(CASES / "lock_table_shrinking.csv"), "--delta", "0", "--n-osc", "5120"]
+    arguments = ["--table", str(CASES / "lock_table_plus_one.csv"), "--delta", "0", "--n-osc", "5120"]
     assert main(arguments) == 1
-    assert "lock_table_shrinking.csv:5:" in capsys.readouterr().err
+    assert "lock_table_plus_one.csv:5:" in capsys.readouterr().err
 
 
 def test_cli_usage_error_is_not_a_rejection():
     with pytest.raises(SystemExit) as caught:
         main(["--table", str(TABLE), "--delta", "six", "--n-osc", "5120"])
     assert caught.value.code == 1
+
+
+def test_moving_ranges_that_keep_the_plus_one_rule_load(tmp_path):
+    # Ranges that sit below zero and slide down with the code, as the characterised ones do
+    table_file = tmp_path / "moving.csv"
+    table_file.write_text(
+        "code,low,high\n0,-0.060,-0.030\n1,-0.075,-0.030\n2,-0.092,-0.030\n3,-0.103,-0.061\n4,-0.103,-0.075\n"
+    )
+    table = load_table(table_file)
+    assert choose(-200, 5000, table) == 1      # x = -4%: code 0 locks, so code 1
+    assert choose(-350, 5000, table) == 2      # x = -7%: code 1 is the least
+    assert choose(-450, 5000, table) == 3      # x = -9%: code 2 is the least
+    assert choose(-500, 5000, table) == 4      # x = -10%: code 3 is the least
+    with pytest.raises(TrimError):
+        choose(0, 5000, table)                 # x = 0 is outside every range

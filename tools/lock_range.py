@@ -18,7 +18,7 @@ import bench  # noqa: E402
 CODES = range(5)
 # Bench capacitors in fF on each ring5 node and each ring3 node. The ring nodes carry only about
 # 3 fF, so 0.04 fF moves x by about 1%.
-DETUNE = [(0.0, 0.15), (0.0, 0.1), (0.0, 0.05), (0.0, 0.0), (0.04, 0.0), (0.08, 0.0), (0.12, 0.0), (0.18, 0.0)]
+DETUNE = [(0.0, 0.1), (0.0, 0.05), (0.0, 0.025), (0.0, 0.0), (0.03, 0.0), (0.06, 0.0), (0.1, 0.0), (0.15, 0.0)]
 
 
 def point(args):

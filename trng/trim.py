@@ -77,10 +77,8 @@ def load_table(path):
             raise ValueError(f"{path}:{line_number}: code {code} repeated (first on line {rows[code][0]})")
         low = _number(path, line_number, "low", fields[1])
         high = _number(path, line_number, "high", fields[2])
-        if low >= 0.0:
-            raise ValueError(f"{path}:{line_number}: low must be below zero, got {low}")
-        if high <= 0.0:
-            raise ValueError(f"{path}:{line_number}: high must be above zero, got {high}")
+        if not low < high:
+            raise ValueError(f"{path}:{line_number}: low must be below high, got {low} and {high}")
         rows[code] = (line_number, low, high)
 
     if not header_seen:
@@ -89,14 +87,19 @@ def load_table(path):
     if missing:
         raise ValueError(f"{path}: code {', '.join(map(str, missing))} missing")
 
-    # NESTING
-    for code in range(1, CODES):
-        line_number, low, high = rows[code]
-        _, previous_low, previous_high = rows[code - 1]
-        if low > previous_low or high < previous_high:
+    # PLUS-ONE RULE
+    # The ranges move with the code, so they need not nest. What the rule needs is that wherever
+    # code c is the least that locks, code c + 1 locks too. Membership only changes at the
+    # boundaries, so one point inside each span between boundaries decides it.
+    bounds = sorted({value for _, low, high in rows.values() for value in (low, high)})
+    for left, right in zip(bounds, bounds[1:]):
+        middle = (left + right) / 2
+        held = [code for code in range(CODES) if rows[code][1] < middle < rows[code][2]]
+        if held and held[0] < MAX_CODE and held[0] + 1 not in held:
+            code = held[0]
             raise ValueError(
-                f"{path}:{line_number}: range of code {code} ({low}, {high}) does not contain "
-                f"the range of code {code - 1} ({previous_low}, {previous_high})"
+                f"{path}:{rows[code + 1][0]}: at x = {middle:.5f} code {code} is the least that locks "
+                f"but code {code + 1} ({rows[code + 1][1]}, {rows[code + 1][2]}) does not hold it"
             )
 
     return LockTable(
