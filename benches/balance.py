@@ -9,7 +9,8 @@ import sys
 import bench
 
 RUNS = 16
-CLOSURE = 60e-9
+START = 40e-9
+CLOSURE = 100e-9
 AFTER = 70e-9
 
 
@@ -22,7 +23,8 @@ def main():
 
     bits = []
     for k in range(RUNS):
-        settle, bit = bench.lock_run(corner, f"run{k}", code, ext_delay=10e-9 + k * period / RUNS,
+        # ring3 starts once the bias has settled, so a later start is a pure shift of its phase
+        settle, bit = bench.lock_run(corner, f"run{k}", code, ext_delay=START + k * period / RUNS,
                                      closure=CLOSURE, after=AFTER, sampler=True)
         if settle is None:
             print(f"run {k}: ring5 did not lock")
@@ -36,4 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.guard(main))

@@ -184,6 +184,15 @@ def corner_mid(corner):
     return corner.vdd / 2
 
 
+def guard(main):
+    """Run a bench's main; a failed simulation, measurement or rejected count ends it with a message."""
+    try:
+        return main()
+    except (BenchError, ValueError) as error:
+        print(f"{type(error).__name__}: {error}")
+        return 1
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 

@@ -11,7 +11,7 @@ def main():
         code, reading = bench.production_code(corner)
     except ValueError as error:
         # A rejected count fails the part at test, so the sample does not lock.
-        print(f"count rejected: {error}")
+        print(error)
         bench.figure("locked", 0)
         return 0
     settle, _ = bench.lock_run(corner, "lock", code)
@@ -24,4 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.guard(main))

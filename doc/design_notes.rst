@@ -25,6 +25,16 @@ Rings
   node to a replica of the sync output node while open, so ring5 sees the same load open and
   closed and the count taken open holds for the closed ring.
 
+- **Ring ratio does not track over process (open).** In run A of the README the count at 25 C
+  gave x = (f_osc - f_ext/2)/f_osc of -5.7% at tt, +17.2% at ss and -46.6% at ff. Ring3 runs at
+  345 MHz at ss, -20 C and at 1.70 GHz at ff, -20 C, a far wider spread than ring5's, because its
+  three stages never reach the rails and its delay then depends on the switching threshold of
+  the next stage. Not fixed yet: the rings need stages whose delay is set by charge over current
+  alone, so that three and five stages scale alike.
+- **Mismatch wider than the lock ranges (open).** Over the 20 mismatch samples of run A, x has a
+  standard deviation of 4.7%, against lock ranges about 4% wide, so 7 counts fall outside every
+  range. Not fixed yet: the starve devices need more area, and the lock ranges more width.
+
 Injection
 ---------
 
@@ -66,5 +76,9 @@ Benches
 - **Time step.** A 10 ps maximum step puts both free-running ring frequencies within 0.07% of a
   2 ps run and their difference within 0.01% (tt, 80 ns free-running), and takes a quarter of the
   time. Every transient of the project therefore runs at 10 ps.
+- **Balance runs were not uniform phases.** The first ``balance`` bench started ring3 10 ns after
+  the bias, while the bias was still settling, so a later start was not a pure shift of ring3's
+  phase at closure and run A counted 3 of 16. Fix: ring3 starts 40 ns after the bias, once it has
+  settled, and the closure follows at 100 ns.
 - **Hierarchical names.** A bench capacitor on ``xcore0.xring5.inj`` made a new floating node,
   because that net is the core's ``inj``. The characterisation names it ``xcore0.inj``.

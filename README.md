@@ -26,7 +26,28 @@ Figures from `signoff run signoff/trng.toml` (schematic view, every analog block
 estimated wire loads). The run that made each figure is named beside it. A row not met stands in
 `signoff/pending`.
 
-RESULTS_TABLE
+Run A is `signoff run signoff/trng.toml -j 7` on commit dc71630, which ended SIGNOFF FAIL only
+because `signoff/pending` did not yet list the rows below. Run B is `signoff sim` of a single bench
+at tt.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| `settle_ns` | 60 ns max | 24.5 | count rejected | count rejected | count rejected | A |
+| `wake_ns` | 200 ns max | 129.8 | count rejected | count rejected | count rejected | A |
+| `function` (valid bits) | 3 min | 3 | count rejected | count rejected | count rejected | A |
+| `function_typical` | 3 min | 3 | | | | A |
+| `active_power_uw` | 300 uW max | 171 | | | | A |
+| `startup_ns` | 100 ns max | 28.0 | 41.0 | 72.5 | 28.5 | A |
+| `sleep_current_na` (85 C) | 100 nA max | 27.3 | 3.1 | 3.1 | 186 | A |
+| `ones_of_16` | 6 to 10 | 3 | count rejected | count rejected | count rejected | A |
+| `mismatch_lock` | every sample | 12 of 20 | | | | A |
+
+"Count rejected" means that the count taken at 25 C with the corner's process and supply fell
+outside every lock range, so the part fails production test and no closure is simulated. The two
+rings do not yet track over process: x = (f_osc - f_ext/2)/f_osc is -5.7% at tt, +17.2% at ss and
+-46.6% at ff, against lock ranges between -11.0% and -2.4%. The `ones_of_16` figure comes from a
+bench that started ring3 while the bias was still settling, which has since been changed. The
+sampling margin at tt is 24.5 degrees (run A). The model, counter and layout rows are not built.
 
 ## Ports
 
@@ -86,4 +107,17 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## CPU time
 
-CPU_TABLE
+Wall time of each run of run A, on 8 cores with 7 jobs. Each run is one ngspice thread, so this
+is also its CPU time. Runs at ss and ff stopped after the rejected count.
+
+| Bench | tt | Other corners (each) | All runs |
+|---|---|---|---|
+| `startup` | 52 s | 45 to 64 s | 3.5 min |
+| `settle` | 428 s | 35 to 48 s | 9.2 min |
+| `function` | 442 s | 31 to 38 s | 9.1 min |
+| `sleep` | 162 s | 125 to 129 s | 9.1 min |
+| `balance` | 1050 s | 27 to 39 s | 19.1 min |
+| `trim` (20 samples) | 26 to 79 s a sample | | 19.5 min |
+
+Run A took 1084 s of wall time in all, about 70 CPU minutes. With every corner running its full
+benches the estimate is about 160 CPU minutes, near the 180 minute budget.
