@@ -233,12 +233,25 @@ TABLE = ROOT / "trng" / "lock_range.csv"
 TRIM_TEMP = 25.0
 
 
-def production_code(corner):
-    """The code that production test would give this part: count at 25 C with the corner's process and supply."""
+def production_code(corner, diagnose=False):
+    """The code that production test would give this part: count at 25 C with the corner's process and supply.
+
+    A count outside every lock range fails the part. With diagnose set, the bench goes on with the
+    code whose range lies nearest the count, so that the rows still show how far the part is off.
+    """
     from trng import count, trim
     f_osc, f_ext = free_running(corner, "count", temp=TRIM_TEMP)
     reading = count.count(f_osc, f_ext)
-    code = trim.choose(reading.delta, reading.n_osc, trim.load_table(TABLE))
+    table = trim.load_table(TABLE)
+    try:
+        code = trim.choose(reading.delta, reading.n_osc, table)
+    except trim.TrimError as error:
+        if not diagnose:
+            raise
+        x = reading.delta / reading.n_osc
+        code = min(range(len(table.low)), key=lambda c: max(table.low[c] - x, x - table.high[c]))
+        print(f"{error}; the part fails test, and the closures run with code {code}, the nearest range")
+        return code, reading
     print(f"count at {TRIM_TEMP:g} C: n_osc {reading.n_osc}, delta {reading.delta}, code {code}")
     return code, reading
 

@@ -11,7 +11,7 @@ AFTER = 100e-9
 
 def main():
     corner = bench.Corner()
-    code, _ = bench.production_code(corner)
+    code, _ = bench.production_code(corner, diagnose=True)
     f_osc, f_ext = bench.free_running(corner, "free")
     period = 1 / f_ext
     bench.figure("f_ext_mhz", f_ext / 1e6)

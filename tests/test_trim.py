@@ -19,7 +19,7 @@ def table():
 def test_load(table):
     assert table.low == (-0.01, -0.02, -0.04, -0.08, -0.16)
     assert table.high == (0.012, 0.024, 0.048, 0.096, 0.192)
-    assert table.widest == (-0.16, 0.192)
+    assert table.span == (-0.16, 0.192)
 
 
 @pytest.mark.parametrize(

@@ -24,8 +24,8 @@ class LockTable:
         return self.low[code] < x < self.high[code]
 
     @property
-    def widest(self):
-        return self.low[MAX_CODE], self.high[MAX_CODE]
+    def span(self):
+        return min(self.low), max(self.high)
 
 
 def _number(path, line_number, name, text):
@@ -127,14 +127,14 @@ def choose(delta, n_osc, table):
     x = delta / n_osc
     for code in range(CODES):
         if table.holds(code, x):
-            # One code above the least that locks doubles the margin to the lock edge
+            # One code above the least that locks moves the count away from the lock edge
             return min(code + 1, MAX_CODE)
 
-    low, high = table.widest
+    low, high = table.span
     raise TrimError(
         f"count rejected: delta = {delta}, n_osc = {n_osc}, x = {100.0 * x:+.3f} % "
-        f"outside the widest lock range {100.0 * low:+.3f} % .. {100.0 * high:+.3f} % "
-        f"(code {MAX_CODE}, {table.path})"
+        f"outside every lock range, which together span {100.0 * low:+.3f} % .. {100.0 * high:+.3f} % "
+        f"({table.path})"
     )
 
 
