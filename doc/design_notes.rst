@@ -25,13 +25,13 @@ Rings
   node to a replica of the sync output node while open, so ring5 sees the same load open and
   closed and the count taken open holds for the closed ring.
 
-- **Ring ratio does not track over process (open).** In run A of the README the count at 25 C
+- **Ring ratio does not track over process (open).** In the first full signoff run (commit dc71630) the count at 25 C
   gave x = (f_osc - f_ext/2)/f_osc of -5.7% at tt, +17.2% at ss and -46.6% at ff. Ring3 runs at
   345 MHz at ss, -20 C and at 1.70 GHz at ff, -20 C, a far wider spread than ring5's, because its
   three stages never reach the rails and its delay then depends on the switching threshold of
   the next stage. Not fixed yet: the rings need stages whose delay is set by charge over current
   alone, so that three and five stages scale alike.
-- **Mismatch wider than the lock ranges (open).** Over the 20 mismatch samples of run A, x has a
+- **Mismatch wider than the lock ranges (open).** Over the 20 mismatch samples of that run, x has a
   standard deviation of 4.7%, against lock ranges about 4% wide, so 7 counts fall outside every
   range. Not fixed yet: the starve devices need more area, and the lock ranges more width.
 
@@ -53,7 +53,7 @@ Bias
 ----
 
 - **Bias settles in 30 ns, not 20 ns.** With the ring loads the bias lines reach 2% of their final
-  value 30.5 ns after ``en`` at tt (``startup`` bench), against the plan's 20 ns budget. The
+  value 28 ns after ``en`` at tt and 38 ns at ss, 85 C (``startup`` bench in the CI run), against the plan's 20 ns budget. The
   ``startup_ns`` row (100 ns) is met. The rings ripple ``vbn`` by 13 mV peak to peak, so the
   bench takes the final value as the mean over the last 20 ns.
 - The first cut of the bias met 31 nA of sleep current at ff, 85 C through the mirror units with
@@ -78,7 +78,7 @@ Benches
   time. Every transient of the project therefore runs at 10 ps.
 - **Balance runs were not uniform phases.** The first ``balance`` bench started ring3 10 ns after
   the bias, while the bias was still settling, so a later start was not a pure shift of ring3's
-  phase at closure and run A counted 3 of 16. Fix: ring3 starts 40 ns after the bias, once it has
+  phase at closure and that run counted 3 of 16. Fix: ring3 starts 40 ns after the bias, once it has
   settled, and the closure follows at 100 ns.
 - **Hierarchical names.** A bench capacitor on ``xcore0.xring5.inj`` made a new floating node,
   because that net is the core's ``inj``. The characterisation names it ``xcore0.inj``.

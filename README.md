@@ -26,28 +26,26 @@ Figures from `signoff run signoff/trng.toml` (schematic view, every analog block
 estimated wire loads). The run that made each figure is named beside it. A row not met stands in
 `signoff/pending`.
 
-Run A is `signoff run signoff/trng.toml -j 7` on commit dc71630, which ended SIGNOFF FAIL only
-because `signoff/pending` did not yet list the rows below. Run B is `signoff sim` of a single bench
-at tt.
+The figures come from the CI run, the final `.ci/run` of this first cut: a clean clone of commit
+0cf86de with an empty HOME, `signoff run signoff/trng.toml -j 8`. It ended SIGNOFF OPEN.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| `settle_ns` | 60 ns max | 24.5 | count rejected | count rejected | count rejected | A |
-| `wake_ns` | 200 ns max | 129.8 | count rejected | count rejected | count rejected | A |
-| `function` (valid bits) | 3 min | 3 | count rejected | count rejected | count rejected | A |
-| `function_typical` | 3 min | 3 | | | | A |
-| `active_power_uw` | 300 uW max | 171 | | | | A |
-| `startup_ns` | 100 ns max | 28.0 | 41.0 | 72.5 | 28.5 | A |
-| `sleep_current_na` (85 C) | 100 nA max | 27.3 | 3.1 | 3.1 | 186 | A |
-| `ones_of_16` | 6 to 10 | 3 | count rejected | count rejected | count rejected | A |
-| `mismatch_lock` | every sample | 12 of 20 | | | | A |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| `settle_ns` | 60 ns max | 24.5 | not locked | not locked | not locked |
+| `wake_ns` | 200 ns max | 129.8 | no valid bit | no valid bit | no valid bit |
+| `function` (valid bits) | 3 min | 3 | 0 | 0 | 0 |
+| `function_typical` | 3 min | 3 | | | |
+| `active_power_uw` | 300 uW max | 171 | | | |
+| `startup_ns` | 100 ns max | 28.0 | 41.0 | 72.5 | 28.5 |
+| `sleep_current_na` (85 C) | 100 nA max | 27.3 | 3.1 | 3.1 | 186 |
+| `ones_of_16` | 6 to 10 | 8 | not locked | not locked | not locked |
+| `mismatch_lock` | every sample | 12 of 20 | | | |
 
-"Count rejected" means that the count taken at 25 C with the corner's process and supply fell
-outside every lock range, so the part fails production test and no closure is simulated. The two
-rings do not yet track over process: x = (f_osc - f_ext/2)/f_osc is -5.7% at tt, +17.2% at ss and
--46.6% at ff, against lock ranges between -11.0% and -2.4%. The `ones_of_16` figure comes from a
-bench that started ring3 while the bias was still settling, which has since been changed. The
-sampling margin at tt is 24.5 degrees (run A). The model, counter and layout rows are not built.
+The two rings do not track over process yet. Production takes the count at 25 C with the corner's
+process and supply. There, x = (f_osc - f_ext/2)/f_osc is -5.7% at tt, +17.2% at ss and -46.6% at
+ff, but the lock ranges lie between -11.0% and -2.4%. At ss and ff the count is rejected, and the
+benches go on with the code whose range lies nearest, which does not lock. The sampling margin at
+tt is 24.5 degrees. The model, counter and layout rows are not built.
 
 ## Ports
 
@@ -107,17 +105,19 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## CPU time
 
-Wall time of each run of run A, on 8 cores with 7 jobs. Each run is one ngspice thread, so this
-is also its CPU time. Runs at ss and ff stopped after the rejected count.
+Wall time of each run of the CI run, on 8 cores with 8 jobs. Each run is one ngspice thread, so this
+is also its CPU time.
 
-| Bench | tt | Other corners (each) | All runs |
-|---|---|---|---|
-| `startup` | 52 s | 45 to 64 s | 3.5 min |
-| `settle` | 428 s | 35 to 48 s | 9.2 min |
-| `function` | 442 s | 31 to 38 s | 9.1 min |
-| `sleep` | 162 s | 125 to 129 s | 9.1 min |
-| `balance` | 1050 s | 27 to 39 s | 19.1 min |
-| `trim` (20 samples) | 26 to 79 s a sample | | 19.5 min |
+| Bench | tt | ss_hot | ss_cold | ff_cold | All runs |
+|---|---|---|---|---|---|
+| `startup` | 57 s | 55 s | 55 s | 76 s | 4.0 min |
+| `settle` | 570 s | 457 s | 425 s | 796 s | 37.5 min |
+| `function` | 592 s | 559 s | 558 s | 756 s | 41.1 min |
+| `sleep` (85 C) | 184 s | 143 s | 149 s | 158 s | 10.5 min |
+| `balance` | 1421 s | 145 s | 145 s | 188 s | 31.6 min |
+| `trim` (20 samples at tt) | 28 to 95 s a sample | | | | 22.7 min |
 
-Run A took 1084 s of wall time in all, about 70 CPU minutes. With every corner running its full
-benches the estimate is about 160 CPU minutes, near the 180 minute budget.
+The CI run took about 148 CPU minutes. Its wall time was 31 minutes, of which the spec check took
+1846 s. At ss and ff the balance bench stops at the first run that does not lock. Once every corner
+runs all sixteen closures, the total will pass the 180 CPU minute budget unless the benches get
+shorter.
