@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each failure met during the design, with its cause and fix. Figures are from ngspice at tt
-(1.2 V, 25 C) unless a corner is named, on the schematic.
+(1.2 V, 25 C) unless a corner is named, on the schematic. Figures of an intermediate design come
+from the development runs of that design, which are not kept. The others name their run.
 
 Rings
 -----
