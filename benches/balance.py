@@ -17,7 +17,7 @@ AFTER = 70e-9
 def main():
     corner = bench.Corner()
     code, _ = bench.production_code(corner, diagnose=True)
-    f_osc, f_ext = bench.free_running(corner, "free")
+    _, f_ext = bench.free_running(corner, "free")
     period = 2 / f_ext
     bench.figure("period_ns", period * 1e9)
 

@@ -108,7 +108,7 @@ def source(node, wave):
     return f"V{node} {node}_src 0 {wave}\nR{node} {node}_src {node} 1k"
 
 
-def core_bench(tag, code, ext_delay, closure, stop, cal=False, sampler=False):
+def core_bench(tag, code, ext_delay, closure, cal=False, sampler=False):
     """Bias, core, divider and (optionally) sampler and retime flop, as the lower levels of the macro.
 
     The injection ring starts ext_delay after the bias, closure closes the injection and starts ring5.
@@ -171,7 +171,7 @@ STEP = 10e-12
 def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra=""):
     """Both rings free-running with the injection open, as in count mode."""
     vectors = ["v(outp0)", "v(div0)"]
-    body = "\n".join([supplies(), core_bench("0", code, 2e-9, 2e-9, stop, cal=True), extra,
+    body = "\n".join([supplies(), core_bench("0", code, 2e-9, 2e-9, cal=True), extra,
                       transient(STEP, stop, name, vectors)])
     run(corner, name, body, temp)
     t, v = waves(corner, name, vectors)
@@ -201,7 +201,7 @@ def lock_run(corner, name, code, ext_delay=10e-9, closure=60e-9, after=80e-9, te
     """One closure with the given code; returns the Settle result, or None when ring5 does not lock."""
     stop = closure + after
     vectors = ["v(outp0)", "v(div0)"] + (["v(bit0)", "v(sample_clk0)"] if sampler else [])
-    body = "\n".join([supplies(), core_bench("0", code, ext_delay, closure, stop, sampler=sampler), extra,
+    body = "\n".join([supplies(), core_bench("0", code, ext_delay, closure, sampler=sampler), extra,
                       transient(STEP, stop, name, vectors)])
     run(corner, name, body, temp)
     t, v = waves(corner, name, vectors)
@@ -256,7 +256,7 @@ def production_code(corner, diagnose=False):
     return code, reading
 
 
-def top_bench(code, en_rise=0.0, en_fall=None, stop=605e-9, closures=(100e-9, 300e-9, 500e-9), high=100e-9):
+def top_bench(code, en_rise=0.0, en_fall=None, closures=(100e-9, 300e-9, 500e-9), high=100e-9):
     """The whole macro with its bench drivers: sw_clk through a kit buffer, static inputs through 1 kOhm."""
     en = f"pwl(0 0 {en_rise:.6g} 0 {en_rise + 50e-12:.6g} {{vdd}}"
     if en_fall is not None:

@@ -14,7 +14,7 @@ VECTORS = ["v(rnd)", "v(xtop.outp)", "v(xtop.div)", "v(xtop.sample_clk)", "i(vdd
 def main():
     corner = bench.Corner()
     code, _ = bench.production_code(corner, diagnose=True)
-    body = "\n".join([bench.top_bench(code, stop=STOP, closures=CLOSURES, high=HIGH),
+    body = "\n".join([bench.top_bench(code, closures=CLOSURES, high=HIGH),
                       bench.transient(bench.STEP, STOP, "function", VECTORS)])
     bench.run(corner, "function", body)
     t, v = bench.waves(corner, "function", VECTORS)

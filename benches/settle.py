@@ -12,7 +12,7 @@ AFTER = 100e-9
 def main():
     corner = bench.Corner()
     code, _ = bench.production_code(corner, diagnose=True)
-    f_osc, f_ext = bench.free_running(corner, "free")
+    _, f_ext = bench.free_running(corner, "free")
     period = 1 / f_ext
     bench.figure("f_ext_mhz", f_ext / 1e6)
 
@@ -21,7 +21,7 @@ def main():
     copies, vectors = [], []
     for k in range(4):
         delay = 10e-9 + k * period / 4
-        copies.append(bench.core_bench(str(k), code, delay, CLOSURE, stop))
+        copies.append(bench.core_bench(str(k), code, delay, CLOSURE))
         vectors += [f"v(outp{k})", f"v(div{k})"]
     body = "\n".join([bench.supplies()] + copies + [bench.transient(bench.STEP, stop, "settle", vectors)])
     bench.run(corner, "settle", body)

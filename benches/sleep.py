@@ -14,7 +14,7 @@ CODE = 2
 def main():
     corner = bench.Corner()
     closures = [100e-9 + 200e-9 * k for k in range(11)]
-    body = "\n".join([bench.top_bench(CODE, en_fall=EN_FALL, stop=STOP, closures=closures),
+    body = "\n".join([bench.top_bench(CODE, en_fall=EN_FALL, closures=closures),
                       # Nothing but sw_clk's first gate moves in sleep, so a coarse step is enough there.
                       bench.transient(100e-12, STOP, "sleep", ["i(vdd)"])])
     bench.run(corner, "sleep", body)

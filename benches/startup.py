@@ -24,7 +24,7 @@ def settled_after(t, v, tolerance, window=20e-9):
 
 def main():
     corner = bench.Corner()
-    body = "\n".join([bench.supplies(), bench.core_bench("0", 0, ENABLE, ENABLE, STOP, cal=True),
+    body = "\n".join([bench.supplies(), bench.core_bench("0", 0, ENABLE, ENABLE, cal=True),
                       bench.transient(bench.STEP, STOP, "startup", VECTORS)])
     bench.run(corner, "startup", body)
     t, v = bench.waves(corner, "startup", VECTORS)

@@ -17,7 +17,7 @@ XMdiode vbn vbn foot vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMfoot foot en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PMOS MIRROR
-* 2 units: the vbp branch needs 2 x Iunit to slew 40 PMOS gates within 20 ns
+* 2 units: the vbp branch needs 2 x Iunit to slew the ring and sync PMOS starve gates (18 units)
 XMmirror1 mirror vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * unit 2 of 2
 XMmirror2 mirror vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -32,7 +32,7 @@ XMpdiode2 vbp vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2
 * START-UP KICK
 * A 70 fF capacitor charged to vdd in sleep is shared onto vbn when en rises, which
 * lifts vbn near its final value at once, so the PMOS branch starts without waiting
-* for the resistor to charge the 40 gates. It stays on vbn as a load to vss, not to vdd,
+* for the resistor to charge the starve gates. It stays on vbn as a load to vss, not to vdd,
 * so no supply noise reaches vbn through it. A larger kick overshoots at ss 85 C.
 * minimum: recharges the kick capacitor in sleep
 XMpre kick en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
