@@ -15,7 +15,7 @@ Rings
   (or enable) device, and only the starve widths differ.
 - **Three stages swing less than five.** With ring3 starved at 6/5 of the ring5 current, as the plan
   assumed, f_ext/f_osc came out 2.87, because ring3's nodes do not reach the rails. Fix: ring3's
-  starve width is set from simulation (1.14 NMOS units against 1.65 in ring5).
+  starve width is set from simulation (1.14 NMOS units against 1.61 in ring5).
 - **Mismatch of weak-inversion starve devices.** Units of w=1u l=0.5u sit at 0.40 V gate-source
   for 5 uA, where a few mV of threshold mismatch moves the ring frequency by several percent.
   Fix: NMOS units of w=1u l=2u and PMOS units of w=1u l=1u, and the bias diodes use the same
@@ -25,11 +25,10 @@ Rings
   range. Fix: the sync switches are minimum size, and the transmission gate switches the ring5
   node to a replica of the sync output node while open, so ring5 sees the same load open and
   closed and the count taken open holds for the closed ring.
-
 - **Ring ratio does not track over process (open).** In the first full signoff run (commit dc71630) the count at 25 C
   gave x = (f_osc - f_ext/2)/f_osc of -5.7% at tt, +17.2% at ss and -46.6% at ff. Ring3 runs at
-  345 MHz at ss, -20 C and at 1.70 GHz at ff, -20 C, a far wider spread than ring5's, because its
-  three stages never reach the rails and its delay then depends on the switching threshold of
+  345 MHz at ss, -20 C and at 1.70 GHz at ff, -20 C, a far wider spread than ring5's, most likely because
+  its three stages never reach the rails, so that its delay depends on the switching threshold of
   the next stage. Not fixed yet: the rings need stages whose delay is set by charge over current
   alone, so that three and five stages scale alike.
 - **Mismatch wider than the lock ranges (open).** Over the 20 mismatch samples of that run, x has a
