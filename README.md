@@ -27,7 +27,8 @@ estimated wire loads). The run that made each figure is named beside it. A row n
 `signoff/pending`.
 
 The figures come from the CI run, the final `.ci/run` of this first cut: a clean clone of commit
-0cf86de with an empty HOME, `signoff run signoff/trng.toml -j 8`. It ended SIGNOFF OPEN.
+0cf86de with an empty HOME, `signoff run signoff/trng.toml -j 8`. It ended SIGNOFF OPEN. A second
+CI run on commit 26384e5 gave the same figures (spec check 1777 s).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
