@@ -5,17 +5,17 @@ JOBS ?= $(shell nproc)
 
 TABLES := build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv build/tables/starved_delay.csv
 
-.PHONY: all tables sim test unit signoff lock-range blocks clean
+.PHONY: all tables sim test unit signoff lock-range tracking mismatch crossings blocks clean
 
 all: tables
 
 tables: $(TABLES)
 
 build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv: tools/gmid_table.py
-	$(PYTHON) tools/gmid_table.py --out build/tables
+	$(PYTHON) -m tools.gmid_table --out build/tables
 
-build/tables/starved_delay.csv: tools/delay_table.py
-	$(PYTHON) tools/delay_table.py --out build/tables
+build/tables/starved_delay.csv: tools/delay_table.py spice/trng_stage.spice
+	$(PYTHON) -m tools.delay_table --out build/tables
 
 # Typical-corner function bench, as signoff runs it
 sim:
@@ -35,15 +35,26 @@ signoff:
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 
-# Characterisation of the lock range of each code at tt; rewrites the committed table
+# CHARACTERISATION
+# Outside CI; the design notes record each result with the run that made it.
+
+# Lock range of each code at tt; rewrites the committed table
 lock-range:
-	$(PYTHON) tools/lock_range.py --out trng/lock_range.csv --work build/lock_range -j $(JOBS)
+	$(PYTHON) -m tools.lock_range --out trng/lock_range.csv --work build/lock_range -j $(JOBS)
+
+# Free-running x over process, supply and temperature
+tracking:
+	$(PYTHON) -m tools.tracking --work build/tracking -j $(JOBS)
+
+# Sigma of x over 50 fixed-seed mismatch samples at tt
+mismatch:
+	$(PYTHON) -m tools.mismatch --work build/mismatch --samples 50 -j $(JOBS)
 
 # Block benches of the helpers' first cuts, typical corner
 blocks:
 	mkdir -p build/blocks
 	cd build/blocks && for deck in trng_bias_tb trng_sampler_tb; do \
-		printf 'set num_threads=1\nset ng_nomodcheck\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi\n' > .spiceinit; \
+		$(PYTHON) -c 'from benches import kit; kit.spiceinit(".")'; \
 		ngspice -b ../../benches/blocks/$$deck.sp > $$deck.log 2>&1 || exit 1; \
 		grep -E '^[a-z_]+ = [-+0-9.e]+$$' $$deck.log; \
 	done

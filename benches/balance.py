@@ -6,7 +6,7 @@ closures run at the corner's own temperature. The count is of rnd itself, and ev
 
 import sys
 
-import bench
+from benches import bench
 
 RUNS = 16
 START = 40e-9

@@ -4,16 +4,11 @@ import os
 import pathlib
 import re
 import subprocess
-import sys
+
+from benches import kit
+from trng import count, measure, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from trng import measure  # noqa: E402
-
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 LEVELS = ["spice/trng_core.spice", "spice/shil_trng.spice"]
 LEAVES = ["trng_bias", "trng_ring5", "trng_ring3", "trng_syncinv", "trng_tgate", "trng_sampler"]
 
@@ -41,18 +36,18 @@ class Corner:
             raise BenchError("header has no .temp line")
 
     @classmethod
-    def typical(cls, folder):
-        """The typical corner for the project's own characterisation, outside signoff."""
+    def local(cls, folder, process="tt", vdd=1.2, temp=25, passives="typ", seed=None):
+        """A corner for the project's own characterisation, outside signoff."""
         folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-        header = "\n".join([f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
-                            f".lib {models}/cornerCAP.lib cap_typ", ".temp 25", ".param vdd=1.2"])
-        (folder / "header.spice").write_text(header + "\n")
+        lines = kit.corner_models(process, passives, mismatch=seed is not None)
+        lines += [f".option seed={seed or 1}", f".temp {temp:g}", f".param vdd={vdd:g}"]
+        (folder / "header.spice").write_text("\n".join(lines) + "\n")
         cells = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in LEAVES)
         (folder / "cells.spice").write_text(cells)
         env = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-               "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt"}
+               "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{temp:g}",
+               "SIGNOFF_CORNER": f"{process}_{vdd:g}V_{temp:g}C", "SIGNOFF_SEED": str(seed or "")}
         saved = {k: os.environ.get(k) for k in env}
         os.environ.update(env)
         try:
@@ -70,17 +65,11 @@ class Corner:
         return re.sub(r"^\.temp\s.*$", ".temp %g" % temp, self.header, flags=re.M)
 
 
-def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += ["osdi %s" % (OSDI / name) for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def run(corner, name, body, temp=None):
     """Write NAME.sp around BODY with the corner's models and cells, run it, and return its log."""
     folder = corner.dir
-    spiceinit(folder)
-    deck = [f"* {name}", corner.header_at(temp), f".include {corner.netlist}", f".include {STDCELLS}"]
+    kit.spiceinit(folder)
+    deck = [f"* {name}", corner.header_at(temp), f".include {corner.netlist}", f".include {kit.stdcells()}"]
     deck += [f".include {ROOT / level}" for level in LEVELS]
     deck += [body, ".end", ""]
     path = folder / f"{name}.sp"
@@ -98,11 +87,6 @@ def waves(corner, name, vectors):
     return measure.read_wrdata(corner.dir / f"{name}.txt", vectors)
 
 
-def pins(code):
-    from trng import trim
-    return trim.pins(code)
-
-
 def source(node, wave):
     """A bench input: PWL source through 1 kOhm, as a pad or a flop would drive it."""
     return f"V{node} {node}_src 0 {wave}\nR{node} {node}_src {node} 1k"
@@ -114,7 +98,7 @@ def core_bench(tag, code, ext_delay, closure, cal=False, sampler=False):
     The injection ring starts ext_delay after the bias, closure closes the injection and starts ring5.
     """
     t = tag
-    bits = pins(code)
+    bits = trim.pins(code)
     on = 0 if cal else 1
     lines = [
         f"* CORE COPY {t}",
@@ -168,8 +152,22 @@ def transient(step, stop, name, vectors):
 STEP = 10e-12
 
 
+_FREE_RUNS = {}
+
+
 def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra=""):
-    """Both rings free-running with the injection open, as in count mode."""
+    """Both rings free-running with the injection open, as in count mode.
+
+    A bench that asks twice for the same conditions (the count at 25 C and the closures at a
+    25 C corner) gets the first run's frequencies.
+    """
+    key = (code, corner.temp if temp is None else temp, stop, start, extra)
+    if key not in _FREE_RUNS:
+        _FREE_RUNS[key] = _free_running(corner, name, code, temp, stop, start, extra)
+    return _FREE_RUNS[key]
+
+
+def _free_running(corner, name, code, temp, stop, start, extra):
     vectors = ["v(outp0)", "v(div0)"]
     body = "\n".join([supplies(), core_bench("0", code, 2e-9, 2e-9, cal=True), extra,
                       transient(STEP, stop, name, vectors)])
@@ -222,10 +220,10 @@ def detune(ring5_ff=0.0, ring3_ff=0.0, tag="0"):
     """Bench-only capacitors on the ring nodes that move f_osc - f_ext/2 for characterisation."""
     lines = []
     if ring5_ff:
-        lines += [f"Cdet5_{n} xcore{tag}.xring5.{n} 0 {ring5_ff:g}f" for n in ("n1", "n2", "n3", "n4")]
-        lines.append(f"Cdet5_inj xcore{tag}.inj 0 {ring5_ff:g}f")
+        lines += [f"Cdet5_{tag}_{n} xcore{tag}.xring5.{n} 0 {ring5_ff:g}f" for n in ("n1", "n2", "n3", "n4")]
+        lines.append(f"Cdet5_{tag}_inj xcore{tag}.inj 0 {ring5_ff:g}f")
     if ring3_ff:
-        lines += [f"Cdet3_{n} xcore{tag}.xring3.{n} 0 {ring3_ff:g}f" for n in ("n1", "n2", "n3")]
+        lines += [f"Cdet3_{tag}_{n} xcore{tag}.xring3.{n} 0 {ring3_ff:g}f" for n in ("n1", "n2", "n3")]
     return "\n".join(lines)
 
 
@@ -239,7 +237,6 @@ def production_code(corner, diagnose=False):
     A count outside every lock range fails the part. With diagnose set, the bench goes on with the
     code whose range lies nearest the count, so that the rows still show how far the part is off.
     """
-    from trng import count, trim
     f_osc, f_ext = free_running(corner, "count", temp=TRIM_TEMP)
     reading = count.count(f_osc, f_ext)
     table = trim.load_table(TABLE)
@@ -269,7 +266,7 @@ def top_bench(code, en_rise=0.0, en_fall=None, closures=(100e-9, 300e-9, 500e-9)
     lines = [supplies(), source("en", en), source("cal", "dc 0"),
              f"Vsw sw_src 0 pwl({' '.join(points)})",
              "Xsw_drv sw_clk sw_src vdrv 0 sg13g2_buf_2"]
-    for index, bit in enumerate(pins(code)):
+    for index, bit in enumerate(trim.pins(code)):
         lines.append(source(f"trim{index}", f"dc {{{bit}*vdd}}"))
     lines += ["Xtop vdd 0 en sw_clk cal trim0 trim1 trim2 trim3 rnd osc_clk div_clk shil_trng",
               "Xload_rnd load_rnd rnd vdrv 0 sg13g2_buf_1",

@@ -2,10 +2,9 @@
 
 import sys
 
-import bench
-from bench import measure
+from benches import bench
+from trng import measure
 
-CLOSURES = (100e-9, 300e-9, 500e-9)
 HIGH = 100e-9
 STOP = 605e-9
 VECTORS = ["v(rnd)", "v(xtop.outp)", "v(xtop.div)", "v(xtop.sample_clk)", "i(vdd)"]
@@ -14,7 +13,15 @@ VECTORS = ["v(rnd)", "v(xtop.outp)", "v(xtop.div)", "v(xtop.sample_clk)", "i(vdd
 def main():
     corner = bench.Corner()
     code, _ = bench.production_code(corner, diagnose=True)
-    body = "\n".join([bench.top_bench(code, closures=CLOSURES, high=HIGH),
+
+    # CLOSURE TIMES
+    # The second closure comes half a ring3 period late, so it takes the other lock branch and
+    # both bit values reach rnd; a plain 200 ns spacing repeats the bit for about ten closures.
+    _, f_ext = bench.free_running(corner, "free")
+    closures = (100e-9, 300e-9 + 0.5 / f_ext, 500e-9)
+    print(f"f_ext {f_ext / 1e6:.1f} MHz, closures at " + ", ".join(f"{c * 1e9:.3f}" for c in closures) + " ns")
+
+    body = "\n".join([bench.top_bench(code, closures=closures, high=HIGH),
                       bench.transient(bench.STEP, STOP, "function", VECTORS)])
     bench.run(corner, "function", body)
     t, v = bench.waves(corner, "function", VECTORS)
@@ -29,8 +36,8 @@ def main():
     rnd = v["v(rnd)"]
 
     # EACH CLOSURE
-    valid, margins, wake = 0, [], None
-    for index, closure in enumerate(CLOSURES):
+    valid, margins, wake, bits = 0, [], None, set()
+    for index, closure in enumerate(closures):
         opening = closure + HIGH
         try:
             settle = measure.settle_time(ring_rise, div_rise, closure, opening)
@@ -49,6 +56,7 @@ def main():
         margins.append(margin)
         ok = read == expected
         valid += ok
+        bits.add(read)
         print(f"closure {index + 1}: settled {settle.seconds * 1e9:.1f} ns after closure, bit {read}, "
               f"ring level at the last sample {expected}, margin {margin:.0f} deg, {'valid' if ok else 'INVALID'}")
         if index == 0 and ok:
@@ -60,6 +68,7 @@ def main():
 
     # FIGURES
     bench.figure("valid_bits", valid)
+    bench.figure("bit_values", len(bits))
     if wake is not None:
         bench.figure("wake_ns", wake * 1e9)
     if margins:

@@ -2,8 +2,8 @@
 
 import sys
 
-import bench
-from bench import measure
+from benches import bench
+from trng import measure
 
 CLOSURE = 80e-9
 AFTER = 100e-9

@@ -2,7 +2,7 @@
 
 import sys
 
-import bench
+from benches import bench
 
 
 def main():

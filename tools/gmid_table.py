@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_NGSPICE = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice")
+from benches import kit
+
 LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0)
 WIDTH_UM = 1.0
 VDS = 0.6
@@ -18,13 +19,6 @@ TEMPERATURE = 25
 # OSDI device, saved along the DC sweep; no finite differences are taken.
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
 
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-osdi {PDK_NGSPICE}/osdi/psp103.osdi
-osdi {PDK_NGSPICE}/osdi/r3_cmc.osdi
-"""
-
-
 def device_name(polarity, index):
     return f"n.xm{index}.nsg13_lv_{polarity}"
 
@@ -35,7 +29,7 @@ def build_deck(polarity, data_file):
     sign = 1 if polarity == "nmos" else -1
     lines = [
         f"gm/id sweep {polarity}",
-        f".lib {PDK_NGSPICE}/models/cornerMOSlv.lib mos_tt",
+        f".lib {kit.models()}/cornerMOSlv.lib mos_tt",
         f".temp {TEMPERATURE}",
         "vg g 0 dc 0",
         f"vd d 0 dc {sign * VDS}",
@@ -135,7 +129,7 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     scratch = (args.scratch or args.out / "gmid_scratch").resolve()
     scratch.mkdir(parents=True, exist_ok=True)
-    (scratch / ".spiceinit").write_text(SPICEINIT)
+    kit.spiceinit(scratch)
 
     for polarity in ("nmos", "pmos"):
         data = sweep(polarity, scratch, args.ngspice)

@@ -1,0 +1,42 @@
+centrelock sleep current with the switch clock running
+
+.include ../spice/trng_core.spice
+.include ../spice/shil_trng.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* INPUTS
+* en falls in the middle of the first closure, so sleep is entered from a running ring5.
+Ven en_src 0 pwl(0 0 1n 0 1.05n {vdd} 150n {vdd} 150.05n 0)
+Ren en_src en 1k
+Vsw sw_src 0 pulse(0 {vdd} 100n 50p 50p 99.95n 200n)
+Xsw_drv sw_clk sw_src vdrv 0 sg13g2_buf_2
+Vlow low_src 0 0
+Vhigh high_src 0 {vdd}
+Rcal low_src cal 1k
+Rtrim0 high_src trim0 1k
+Rtrim1 high_src trim1 1k
+Rtrim2 low_src trim2 1k
+Rtrim3 low_src trim3 1k
+
+* MACRO AND LOADS
+Xtop vdd 0 en sw_clk cal trim0 trim1 trim2 trim3 rnd osc_clk div_clk shil_trng
+Xload_rnd load_rnd rnd vdrv 0 sg13g2_buf_1
+Xload_osc load_osc osc_clk vdrv 0 sg13g2_buf_1
+Xload_div load_div div_clk vdrv 0 sg13g2_buf_1
+
+.control
+save i(vdd)
+* Only the first gate of sw_clk moves in sleep, so a coarse step is enough.
+tran 100p 2.15u
+
+* FIVE SWITCH PERIODS, 1 US AFTER EN FALLS
+meas tran supply_current avg i(vdd) from=1.15u to=2.15u
+let idd_na = -supply_current * 1e9
+print idd_na
+.endc
+
+.end

@@ -1,0 +1,71 @@
+centrelock start-up from enable
+
+.include ../spice/trng_core.spice
+.include ../spice/shil_trng.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+* The bench drivers have their own supply, so that vdd carries the macro alone.
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* INPUTS
+Ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
+Ren en_src en 1k
+Vsw sw_src 0 0
+Xsw_drv sw_clk sw_src vdrv 0 sg13g2_buf_2
+Vlow low_src 0 0
+Rcal low_src cal 1k
+Rtrim0 low_src trim0 1k
+Rtrim1 low_src trim1 1k
+Rtrim2 low_src trim2 1k
+Rtrim3 low_src trim3 1k
+
+* MACRO AND LOADS
+Xtop vdd 0 en sw_clk cal trim0 trim1 trim2 trim3 rnd osc_clk div_clk shil_trng
+Xload_rnd load_rnd rnd vdrv 0 sg13g2_buf_1
+Xload_osc load_osc osc_clk vdrv 0 sg13g2_buf_1
+Xload_div load_div div_clk vdrv 0 sg13g2_buf_1
+
+.control
+save v(vdd) v(xtop.vbn) v(xtop.vbp) v(xtop.ext_clk)
+tran 10p 150n
+
+* BIAS WITHIN 2%
+* The final value is the mean over the last 20 ns, because the rings ripple the bias lines.
+meas tran supply avg v(vdd) from=130n to=150n
+meas tran vbn_final avg v(xtop.vbn) from=130n to=150n
+let vsg = v(vdd) - v(xtop.vbp)
+meas tran vsg_final avg vsg from=130n to=150n
+let vbn_out = abs(v(xtop.vbn) - vbn_final) gt 0.02 * vbn_final
+let vsg_out = abs(vsg - vsg_final) gt 0.02 * vsg_final
+let bias_ns = vecmax(time * vbn_out) * 1e9 - 1
+if vecmax(time * vsg_out) * 1e9 - 1 gt bias_ns
+  let bias_ns = vecmax(time * vsg_out) * 1e9 - 1
+end
+
+* RING3 PERIOD WITHIN 1%
+* The period is taken at every nanosecond, and ring3 has settled after the last one that is off by more than 1%.
+let half = supply / 2
+meas tran final_period trig v(xtop.ext_clk) val=$&half rise=1 td=140n targ v(xtop.ext_clk) val=$&half rise=2 td=140n
+let ring3_ns = 0
+let start = 1n
+let count = 0
+while count < 139
+  meas tran period trig v(xtop.ext_clk) val=$&half rise=1 td=$&start targ v(xtop.ext_clk) val=$&half rise=2 td=$&start
+  if abs(period - final_period) gt 0.01 * final_period
+    let ring3_ns = (start + period) * 1e9 - 1
+  end
+  let start = start + 1n
+  let count = count + 1
+end
+
+let f_ext_mhz = 1e-6 / final_period
+let start_ns = bias_ns
+if ring3_ns gt start_ns
+  let start_ns = ring3_ns
+end
+print bias_ns ring3_ns f_ext_mhz start_ns
+.endc
+
+.end
