@@ -3,9 +3,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-TABLES := build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv build/tables/starved_delay.csv
+TABLES := build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv build/tables/stage_delay.csv
 
-.PHONY: all tables sim test unit signoff lock-range tracking mismatch crossings blocks clean
+.PHONY: all tables sim test unit signoff lock-range tracking mismatch blocks clean
 
 all: tables
 
@@ -14,7 +14,7 @@ tables: $(TABLES)
 build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv: tools/gmid_table.py
 	$(PYTHON) -m tools.gmid_table --out build/tables
 
-build/tables/starved_delay.csv: tools/delay_table.py spice/trng_stage.spice
+build/tables/stage_delay.csv: tools/delay_table.py spice/trng_stage.spice
 	$(PYTHON) -m tools.delay_table --out build/tables
 
 # Typical-corner function bench, as signoff runs it
@@ -50,13 +50,16 @@ tracking:
 mismatch:
 	$(PYTHON) -m tools.mismatch --work build/mismatch --samples 50 -j $(JOBS)
 
-# Block benches of the helpers' first cuts, typical corner
+# Block benches, typical corner; each deck names the kit as $$PDK_ROOT
+BLOCKS := trng_bias_tb trng_sampler_tb trng_rings_tb trng_header_tb trng_ready_tb trng_ready_worst_tb trng_sleep_tb shil_trng_tb
+
 blocks:
 	mkdir -p build/blocks
-	cd build/blocks && for deck in trng_bias_tb trng_sampler_tb; do \
-		$(PYTHON) -c 'from benches import kit; kit.spiceinit(".")'; \
-		ngspice -b ../../benches/blocks/$$deck.sp > $$deck.log 2>&1 || exit 1; \
-		grep -E '^[a-z_]+ = [-+0-9.e]+$$' $$deck.log; \
+	$(PYTHON) -c 'from benches import kit; kit.spiceinit("build/blocks")'
+	cd build/blocks && for deck in $(BLOCKS); do \
+		sed "s|\$$PDK_ROOT|$$PDK_ROOT|g" ../../benches/blocks/$$deck.sp > $$deck.sp; \
+		ngspice -b $$deck.sp > $$deck.log 2>&1 || exit 1; \
+		grep -E '^[a-z_]+ *= *[-+0-9.e]+' $$deck.log; \
 	done
 
 clean:

@@ -1,17 +1,29 @@
 """Balance bench: sixteen closures with the injection ring started k/16 of a locked ring5 period apart.
 
 The code is the production code, counted at 25 C with the corner's process and supply, and the
-closures run at the corner's own temperature. The count is of rnd itself, and every run must lock.
+closures run at the corner's own temperature. State 1 is the lock branch: the ring5 phase against
+the divider, taken against the divider's state at the closing edge, so that runs k and k + 8 cannot
+complement each other by construction. Every run must lock.
 """
 
+import math
 import sys
 
 from benches import bench
 
 RUNS = 16
-START = 40e-9
-CLOSURE = 100e-9
+DECKS = 2
+RING3_START = 30e-9
+CLOSURE = 70e-9
 AFTER = 70e-9
+
+
+def branches(phases, dividers):
+    """Split the final phases into the two lock states, which lie half a ring5 period apart."""
+    doubled = [math.radians(2 * p) for p in phases]
+    centre = math.degrees(math.atan2(sum(map(math.sin, doubled)), sum(map(math.cos, doubled)))) / 2
+    near = [int(abs((p - centre + 180) % 360 - 180) < 90) for p in phases]
+    return [n ^ d for n, d in zip(near, dividers)], centre
 
 
 def main():
@@ -21,18 +33,25 @@ def main():
     period = 2 / f_ext
     bench.figure("period_ns", period * 1e9)
 
-    bits = []
-    for k in range(RUNS):
-        # ring3 starts once the bias has settled, so a later start is a pure shift of its phase
-        settle, bit = bench.lock_run(corner, f"run{k}", code, ext_delay=START + k * period / RUNS,
-                                     closure=CLOSURE, after=AFTER, sampler=True)
+    # SIXTEEN START DELAYS, IN DECKS THAT SHARE ONE BIAS START
+    per_deck = RUNS // DECKS
+    results = []
+    for deck in range(DECKS):
+        copies = [bench.Copy(k, code, RING3_START + k * period / RUNS, CLOSURE)
+                  for k in range(deck * per_deck, (deck + 1) * per_deck)]
+        results += bench.copies_run(corner, f"balance{deck}", copies, CLOSURE + AFTER)
+    for k, (settle, _) in enumerate(results):
         if settle is None:
             print(f"run {k}: ring5 did not lock")
             return 1
-        print(f"run {k}: settled {settle.seconds * 1e9:.1f} ns, bit {bit}")
-        bits.append(bit)
+    phases = [settle.final_phase_deg for settle, _ in results]
+    bits, centre = branches(phases, [divider for _, divider in results])
+    for k, ((settle, divider), bit) in enumerate(zip(results, bits)):
+        print(f"run {k}: settled {settle.seconds * 1e9:.1f} ns, phase {settle.final_phase_deg:.0f} deg, "
+              f"divider {divider}, state {bit}")
     changes = [k for k in range(RUNS) if bits[k] != bits[k - 1]]
-    print("bits " + "".join(str(b) for b in bits) + "; changes before runs " + " ".join(map(str, changes)))
+    print(f"states {''.join(map(str, bits))} (branch centre {centre:.0f} deg); changes before runs "
+          + " ".join(map(str, changes)))
     bench.figure("ones", sum(bits))
     return 0
 

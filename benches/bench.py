@@ -9,8 +9,9 @@ from benches import kit
 from trng import count, measure, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEVELS = ["spice/trng_core.spice", "spice/shil_trng.spice"]
-LEAVES = ["trng_bias", "trng_ring5", "trng_ring3", "trng_syncinv", "trng_tgate", "trng_sampler"]
+LEVELS = ["spice/trng_ring5.spice", "spice/trng_ring3.spice", "spice/trng_core.spice", "spice/shil_trng.spice"]
+LEAVES = ["trng_bias", "trng_stage", "trng_syncinv", "trng_tgate", "trng_sampler", "trng_header", "trng_ready",
+          "trng_control"]
 
 
 class BenchError(RuntimeError):
@@ -38,7 +39,7 @@ class Corner:
     @classmethod
     def local(cls, folder, process="tt", vdd=1.2, temp=25, passives="typ", seed=None):
         """A corner for the project's own characterisation, outside signoff."""
-        folder = pathlib.Path(folder)
+        folder = pathlib.Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         lines = kit.corner_models(process, passives, mismatch=seed is not None)
         lines += [f".option seed={seed or 1}", f".temp {temp:g}", f".param vdd={vdd:g}"]
@@ -92,41 +93,69 @@ def source(node, wave):
     return f"V{node} {node}_src 0 {wave}\nR{node} {node}_src {node} 1k"
 
 
-def core_bench(tag, code, ext_delay, closure, cal=False, sampler=False):
-    """Bias, core, divider and (optionally) sampler and retime flop, as the lower levels of the macro.
+class Copy:
+    """One core with its bias and control cells, in a multi-copy deck.
 
-    The injection ring starts ext_delay after the bias, closure closes the injection and starts ring5.
+    ring3 starts (and the divider leaves reset) at ring3_start; the closure rises at closure and
+    stays high. With cal set, count mode keeps the injection open and ring5 free-running.
     """
-    t = tag
-    bits = trim.pins(code)
-    on = 0 if cal else 1
-    lines = [
-        f"* CORE COPY {t}",
-        source(f"en{t}", "pwl(0 0 1n 0 1.05n {vdd})"),
-        source(f"ext_en{t}", f"pwl(0 0 {ext_delay:.6g} 0 {ext_delay + 50e-12:.6g} {{vdd}})"),
-        source(f"run{t}", f"pwl(0 0 {closure:.6g} 0 {closure + 50e-12:.6g} {{vdd}})"),
-        source(f"inj{t}", f"pwl(0 0 {closure:.6g} 0 {closure + 50e-12:.6g} {{{on}*vdd}})"),
-        f"Xinjb{t} inj_b{t} inj{t} vdrv 0 sg13g2_inv_1",
-    ]
-    for index, bit in enumerate(bits):
-        lines.append(source(f"trim{index}_{t}", f"dc {{{bit}*vdd}}"))
-    lines += [
-        f"Xbias{t} vdd 0 en{t} vbn{t} vbp{t} trng_bias",
-        f"Xcore{t} vdd 0 vbn{t} vbp{t} ext_en{t} run{t} inj{t} inj_b{t} "
-        + " ".join(f"trim{i}_{t}" for i in range(4)) + f" outp{t} outn{t} ext_clk{t} trng_core",
-        f"Xdiv{t} div{t} div_b{t} ext_clk{t} div_b{t} ext_en{t} vdd 0 sg13g2_dfrbp_1",
-    ]
-    if sampler:
-        lines += [
-            f"Xgate{t} sample_clk{t} div{t} inj{t} vdd 0 sg13g2_lgcp_1",
-            f"Xsampler{t} vdd 0 sample_clk{t} outp{t} outn{t} decision{t} decision_b{t} trng_sampler",
-            f"Xretime{t} bit{t} bit_b{t} div_b{t} decision{t} ext_en{t} vdd 0 sg13g2_dfrbp_1",
-            f"Xload_bit{t} load_bit{t} bit{t} vdrv 0 sg13g2_buf_1",
+
+    def __init__(self, tag, code, ring3_start, closure=None, cal=False, extra_ff=(0.0, 0.0)):
+        self.tag, self.code, self.ring3_start, self.closure, self.cal = str(tag), code, ring3_start, closure, cal
+        self.ring5_ff, self.ring3_ff = extra_ff
+
+    def lines(self):
+        t = self.tag
+        trims = " ".join("logic_hi" if bit else "logic_lo" for bit in trim.pins(self.code))
+        closure = "0" if self.closure is None else f"pwl(0 0 {self.closure:.6g} 0 {self.closure + 50e-12:.6g} {{vdd}})"
+        lines = [
+            f"* COPY {t}",
+            source(f"ext_en{t}", f"pwl(0 0 {self.ring3_start:.6g} 0 {self.ring3_start + 50e-12:.6g} {{vdd}})"),
+            f"Vclose{t} close_src{t} 0 {closure}",
+            f"Xclose{t} closure{t} close_src{t} vdrv 0 sg13g2_buf_1",
+            f"Xbias{t} vdd 0 en vbn{t} vbp{t} trng_bias",
+            f"Xcore{t} vdd 0 vbn{t} vbp{t} ext_en{t} run{t} inj_on{t} inj_onb{t} {trims} outp{t} outn{t} ext_clk{t} trng_core",
+            f"Xcontrol{t} vdd 0 ext_en{t} closure{t} {'logic_hi' if self.cal else 'logic_lo'} ext_clk{t} "
+            f"run{t} inj_on{t} div{t} div_b{t} trng_control",
+            f"Xinj_onb{t} inj_onb{t} inj_on{t} vdd 0 sg13g2_inv_1",
+            f"Xload_p{t} load_p{t} outp{t} vdrv 0 sg13g2_buf_1",
+            f"Xload_n{t} load_n{t} outn{t} vdrv 0 sg13g2_buf_1",
         ]
-    else:
-        lines += [f"Xload_p{t} load_p{t} outp{t} vdrv 0 sg13g2_buf_1", f"Xload_n{t} load_n{t} outn{t} vdrv 0 sg13g2_buf_1"]
-    lines.append(f"Xload_div{t} load_div{t} div{t} vdrv 0 sg13g2_buf_1")
+        lines += detune(self.ring5_ff, self.ring3_ff, t)
+        return lines
+
+
+def copies_deck(copies, stop, name, vectors, step=None):
+    """Every copy with its own bias, all started at 1 ns; logic levels through 1 kOhm.
+
+    Four cores on one bias stalled their ring3s together after the first edge, from the rings'
+    combined kick on the bias lines, so no copy shares its bias.
+    """
+    lines = [supplies(), source("en", "pwl(0 0 1n 0 1.05n {vdd})"),
+             source("logic_hi", "dc {vdd}"), source("logic_lo", "dc 0")]
+    for copy in copies:
+        lines += copy.lines()
+    lines.append(transient(step or LOCK_STEP, stop, name, vectors))
     return "\n".join(lines)
+
+
+def copies_run(corner, name, copies, stop, temp=None):
+    """Run the copies together; returns the Settle result of each, or None where ring5 did not lock."""
+    vectors = [v for copy in copies for v in (f"v(outp{copy.tag})", f"v(div{copy.tag})")]
+    run(corner, name, copies_deck(copies, stop, name, vectors), temp)
+    t, v = waves(corner, name, vectors)
+    level = corner_mid(corner)
+    results = []
+    for copy in copies:
+        ring = measure.edges(t, v[f"v(outp{copy.tag})"], level, "rise")
+        reference = measure.edges(t, v[f"v(div{copy.tag})"], level, "rise")
+        try:
+            settle = measure.settle_time(ring, reference, copy.closure, stop)
+        except measure.NotLocked:
+            settle = None
+        divider = int(measure.level_at(t, v[f"v(div{copy.tag})"], copy.closure) > level)
+        results.append((settle, divider))
+    return results
 
 
 def supplies():
@@ -148,14 +177,17 @@ def transient(step, stop, name, vectors):
 
 
 # A 10 ps maximum step puts both ring frequencies within 0.07% of a 2 ps run, and their difference
-# within 0.01%, because the two rings share the step error (tt, 80 ns free-running).
+# within 0.01%, because the two rings share the step error (tt, 80 ns free-running). Counts use it.
+# Lock runs use 20 ps: one closure gave the same settle time within 0.02 ns and phase within 2 deg as
+# at 10 ps, in 80% of the time.
 STEP = 10e-12
+LOCK_STEP = 20e-12
 
 
 _FREE_RUNS = {}
 
 
-def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra=""):
+def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra=None):
     """Both rings free-running with the injection open, as in count mode.
 
     A bench that asks twice for the same conditions (the count at 25 C and the closures at a
@@ -169,9 +201,8 @@ def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra
 
 def _free_running(corner, name, code, temp, stop, start, extra):
     vectors = ["v(outp0)", "v(div0)"]
-    body = "\n".join([supplies(), core_bench("0", code, 2e-9, 2e-9, cal=True), extra,
-                      transient(STEP, stop, name, vectors)])
-    run(corner, name, body, temp)
+    copy = Copy("0", code, 2e-9, cal=True, extra_ff=extra or (0.0, 0.0))
+    run(corner, name, copies_deck([copy], stop, name, vectors, STEP), temp)
     t, v = waves(corner, name, vectors)
     f_osc = measure.frequency(t, v["v(outp0)"], corner_mid(corner), start, stop)
     f_ext = 2 * measure.frequency(t, v["v(div0)"], corner_mid(corner), start, stop)
@@ -195,36 +226,25 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def lock_run(corner, name, code, ext_delay=10e-9, closure=60e-9, after=80e-9, temp=None, extra="", sampler=False):
-    """One closure with the given code; returns the Settle result, or None when ring5 does not lock."""
-    stop = closure + after
-    vectors = ["v(outp0)", "v(div0)"] + (["v(bit0)", "v(sample_clk0)"] if sampler else [])
-    body = "\n".join([supplies(), core_bench("0", code, ext_delay, closure, sampler=sampler), extra,
-                      transient(STEP, stop, name, vectors)])
-    run(corner, name, body, temp)
-    t, v = waves(corner, name, vectors)
-    level = corner_mid(corner)
-    ring = measure.edges(t, v["v(outp0)"], level, "rise")
-    reference = measure.edges(t, v["v(div0)"], level, "rise")
-    try:
-        settle = measure.settle_time(ring, reference, closure, stop)
-    except measure.NotLocked:
-        settle = None
-    bit = None
-    if sampler:
-        bit = int(v["v(bit0)"][-1] > level)
-    return settle, bit
+def lock_run(corner, name, code, ring3_start=10e-9, closure=60e-9, after=80e-9, temp=None):
+    """One closure with the given code, on the same deck as the count; the Settle result or None."""
+    copy = Copy("0", code, ring3_start, closure)
+    (settle, _), = copies_run(corner, name, [copy], closure + after, temp)
+    return settle
+
+
+RING5_RAMPS = ("xring5.ramp1", "xring5.ramp2", "xring5.ramp3", "xring5.ramp4", "inj")
+RING3_RAMPS = ("xring3.ramp1", "xring3.ramp2", "xring3.ramp3")
 
 
 def detune(ring5_ff=0.0, ring3_ff=0.0, tag="0"):
-    """Bench-only capacitors on the ring nodes that move f_osc - f_ext/2 for characterisation."""
+    """Bench-only capacitors on every ramp of one ring, which move f_osc - f_ext/2 for characterisation."""
     lines = []
     if ring5_ff:
-        lines += [f"Cdet5_{tag}_{n} xcore{tag}.xring5.{n} 0 {ring5_ff:g}f" for n in ("n1", "n2", "n3", "n4")]
-        lines.append(f"Cdet5_{tag}_inj xcore{tag}.inj 0 {ring5_ff:g}f")
+        lines += [f"Cdetune5_{tag}_{k} xcore{tag}.{node} 0 {ring5_ff:g}f" for k, node in enumerate(RING5_RAMPS)]
     if ring3_ff:
-        lines += [f"Cdet3_{tag}_{n} xcore{tag}.xring3.{n} 0 {ring3_ff:g}f" for n in ("n1", "n2", "n3")]
-    return "\n".join(lines)
+        lines += [f"Cdetune3_{tag}_{k} xcore{tag}.{node} 0 {ring3_ff:g}f" for k, node in enumerate(RING3_RAMPS)]
+    return lines
 
 
 TABLE = ROOT / "trng" / "lock_range.csv"

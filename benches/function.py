@@ -22,7 +22,7 @@ def main():
     print(f"f_ext {f_ext / 1e6:.1f} MHz, closures at " + ", ".join(f"{c * 1e9:.3f}" for c in closures) + " ns")
 
     body = "\n".join([bench.top_bench(code, closures=closures, high=HIGH),
-                      bench.transient(bench.STEP, STOP, "function", VECTORS)])
+                      bench.transient(bench.LOCK_STEP, STOP, "function", VECTORS)])
     bench.run(corner, "function", body)
     t, v = bench.waves(corner, "function", VECTORS)
     level = bench.corner_mid(corner)

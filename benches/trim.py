@@ -14,7 +14,7 @@ def main():
         print(error)
         bench.figure("locked", 0)
         return 0
-    settle, _ = bench.lock_run(corner, "lock", code)
+    settle = bench.lock_run(corner, "lock", code)
     bench.figure("delta", reading.delta)
     bench.figure("code", code)
     if settle is not None:

@@ -11,23 +11,23 @@ XMinvn en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 XMhead top en_b vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 140 kOhm in six legs: (1.2 V - header - vbn 0.48 V) / 5 uA at 260 Ohm/sq
 XRref top vbn vss rppd w=0.5u l=45.3u b=5
-* one NMOS unit: the reference is Iunit itself; l=2u puts the unit at gm/id 7.9 (gmid_nmos), for matching of the starve devices
-XMdiode vbn vbn foot vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1.125 NMOS starve units wide: the 5 uA reference sets a unit at 4.4 uA
+XMdiode vbn vbn foot vss sg13_lv_nmos w=0.9u l=1.2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 * wide: 0.3 mV drop at 5 uA, which moves the mirror ratio by under 0.5%
 XMfoot foot en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PMOS MIRROR
-* 2 units: the vbp branch needs 2 x Iunit to slew the ring and sync PMOS starve gates (18 units)
-XMmirror1 mirror vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 NMOS starve units: the vbp branch needs 2 x Iunit to slew the PMOS starve gates of both rings
+XMmirror1 mirror vbn vss vss sg13_lv_nmos w=0.8u l=1.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * unit 2 of 2
-XMmirror2 mirror vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMmirror2 mirror vbn vss vss sg13_lv_nmos w=0.8u l=1.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * stacks the mirror in sleep, which leaks 13 nA a unit at ff 85 C with vbp at vdd;
 * about 40 mV drop in use
 XMswitch vbp en mirror vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* PMOS unit 1 of 2: w=1u l=1u, the rings' PMOS starve unit at 5 uA
-XMpdiode1 vbp vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half a PMOS starve unit, 1 of 2: the pair sets the unit at 8.9 uA
+XMpdiode1 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * unit 2 of 2
-XMpdiode2 vbp vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpdiode2 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * START-UP KICK
 * A 70 fF capacitor charged to vdd in sleep is shared onto vbn when en rises, which

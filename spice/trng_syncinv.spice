@@ -10,49 +10,43 @@ XMe2n en2b en2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 XMe3p en3b en3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 XMe3n en3b en3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 
-* BASE LEG (always enabled)
-XMbaseps base_p vbp vdd vdd sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ a fifth of a PMOS unit, 1 uA: five legs span the lock band before ring5 is forced to f_ext
-XMbasepe base_q vss base_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: the starve device sets the current, and a small drain keeps the injection node light
-XMbasepi out in base_q vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: the starve device sets the current, and a small drain keeps the injection node light
-XMbaseni out in base_r vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, as the PMOS switches
-XMbasene base_r vdd base_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, as the PMOS switches
-XMbasens base_s vbn vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ w/l a fifth of the NMOS unit, 1 uA
+* OUTPUT SWITCHES
+* One pair for all legs: the legs' currents join at up and down, so the output node and its replica in
+* every transmission gate carry the drains of two devices only.
+XMoutp out in up vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: passes the five legs' PMOS current
+XMoutn out in down vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 
-* TRIM LEGS, ONE UNIT EACH (thermometer code)
-* LEG 0
-XMleg0ps leg0_p vbp vdd vdd sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ as the base leg
-XMleg0pe leg0_q en0b leg0_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the base leg
-XMleg0pi out in leg0_q vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the base leg
-XMleg0ni out in leg0_r vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
-XMleg0ne leg0_r en0 leg0_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
-XMleg0ns leg0_s vbn vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
+* BASE LEG
+XMbaseps up vbp vdd vdd sg13_lv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.75 PMOS unit, 0.3 of the ring5 fall current: a 3% lock half-width alone
+XMbasens down vbn vss vss sg13_lv_nmos w=1.2u l=1.2u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 1.5 NMOS units, as the PMOS side
 
-* LEG 1
-XMleg1ps leg1_p vbp vdd vdd sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ as the base leg
-XMleg1pe leg1_q en1b leg1_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the base leg
-XMleg1pi out in leg1_q vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the base leg
-XMleg1ni out in leg1_r vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
-XMleg1ne leg1_r en1 leg1_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
-XMleg1ns leg1_s vbn vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
+* TRIM LEG 0
+XMleg0ps leg0_p vbp vdd vdd sg13_lv_pmos w=0.7u l=1.2u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ a quarter of the base leg: four legs add 0.3 of the ring5 fall current
+XMleg0pe up en0b leg0_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum enable
+XMleg0ne down en0 leg0_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum enable
+XMleg0ns leg0_s vbn vss vss sg13_lv_nmos w=0.8u l=3.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.375 NMOS units, as the PMOS side
 
-* LEG 2
-XMleg2ps leg2_p vbp vdd vdd sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ as the base leg
-XMleg2pe leg2_q en2b leg2_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the base leg
-XMleg2pi out in leg2_q vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the base leg
-XMleg2ni out in leg2_r vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
-XMleg2ne leg2_r en2 leg2_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
-XMleg2ns leg2_s vbn vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
+* TRIM LEG 1
+XMleg1ps leg1_p vbp vdd vdd sg13_lv_pmos w=0.7u l=1.2u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as leg 0
+XMleg1pe up en1b leg1_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as leg 0
+XMleg1ne down en1 leg1_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as leg 0
+XMleg1ns leg1_s vbn vss vss sg13_lv_nmos w=0.8u l=3.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as leg 0
 
-* LEG 3
-XMleg3ps leg3_p vbp vdd vdd sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ as the base leg
-XMleg3pe leg3_q en3b leg3_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the base leg
-XMleg3pi out in leg3_q vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the base leg
-XMleg3ni out in leg3_r vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
-XMleg3ne leg3_r en3 leg3_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
-XMleg3ns leg3_s vbn vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the base leg
+* TRIM LEG 2
+XMleg2ps leg2_p vbp vdd vdd sg13_lv_pmos w=0.7u l=1.2u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as leg 0
+XMleg2pe up en2b leg2_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as leg 0
+XMleg2ne down en2 leg2_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as leg 0
+XMleg2ns leg2_s vbn vss vss sg13_lv_nmos w=0.8u l=3.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as leg 0
+
+* TRIM LEG 3
+XMleg3ps leg3_p vbp vdd vdd sg13_lv_pmos w=0.7u l=1.2u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as leg 0
+XMleg3pe up en3b leg3_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as leg 0
+XMleg3ne down en3 leg3_s vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as leg 0
+XMleg3ns leg3_s vbn vss vss sg13_lv_nmos w=0.8u l=3.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as leg 0
 
 * WIRE LOADS
-Ccw_out out vss 2f $ five leg outputs joined and run to the transmission gate, about 12 um
-Ccw_in in vss 1f $ input strap along the five legs
+Ccw_out out vss 0.5f $ output pair to the transmission gate, adjacent
+Ccw_up up vss 1f $ strap along the five PMOS legs
+Ccw_down down vss 1f $ strap along the five NMOS legs
 
 .ends trng_syncinv
