@@ -40,7 +40,7 @@ signoff:
 
 # Lock range of each code at tt; rewrites the committed table
 lock-range:
-	$(PYTHON) -m tools.lock_range --out trng/lock_range.csv --work build/lock_range -j $(JOBS)
+	$(PYTHON) -m tools.lock_range --out trng/lock_range.csv --work build/lock_range --phases 2 -j $(JOBS)
 
 # Free-running x over process, supply and temperature
 tracking:

@@ -13,9 +13,9 @@ from benches import bench
 
 RUNS = 16
 DECKS = 2
-RING3_START = 30e-9
-CLOSURE = 70e-9
-AFTER = 70e-9
+START = 1e-9
+CLOSURE = 45e-9
+AFTER = 65e-9
 
 
 def branches(phases, dividers):
@@ -33,11 +33,11 @@ def main():
     period = 2 / f_ext
     bench.figure("period_ns", period * 1e9)
 
-    # SIXTEEN START DELAYS, IN DECKS THAT SHARE ONE BIAS START
+    # SIXTEEN START DELAYS
     per_deck = RUNS // DECKS
     results = []
     for deck in range(DECKS):
-        copies = [bench.Copy(k, code, RING3_START + k * period / RUNS, CLOSURE)
+        copies = [bench.Copy(k, code, START + k * period / RUNS, CLOSURE)
                   for k in range(deck * per_deck, (deck + 1) * per_deck)]
         results += bench.copies_run(corner, f"balance{deck}", copies, CLOSURE + AFTER)
     for k, (settle, _) in enumerate(results):

@@ -96,12 +96,15 @@ def source(node, wave):
 class Copy:
     """One core with its bias and control cells, in a multi-copy deck.
 
-    ring3 starts (and the divider leaves reset) at ring3_start; the closure rises at closure and
-    stays high. With cal set, count mode keeps the injection open and ring5 free-running.
+    The copy's en rises at start and starts its bias, ring3 and divider together, as the macro's
+    en does, so copies with other starts are exact time shifts of each other. A ring3 started
+    before its bias has settled waits for the bias and takes its phase from it, not from its own
+    start. The closure rises at closure and stays high. With cal set, count mode keeps the
+    injection open and ring5 free-running.
     """
 
-    def __init__(self, tag, code, ring3_start, closure=None, cal=False, extra_ff=(0.0, 0.0)):
-        self.tag, self.code, self.ring3_start, self.closure, self.cal = str(tag), code, ring3_start, closure, cal
+    def __init__(self, tag, code, start, closure=None, cal=False, extra_ff=(0.0, 0.0)):
+        self.tag, self.code, self.start, self.closure, self.cal = str(tag), code, start, closure, cal
         self.ring5_ff, self.ring3_ff = extra_ff
 
     def lines(self):
@@ -110,12 +113,12 @@ class Copy:
         closure = "0" if self.closure is None else f"pwl(0 0 {self.closure:.6g} 0 {self.closure + 50e-12:.6g} {{vdd}})"
         lines = [
             f"* COPY {t}",
-            source(f"ext_en{t}", f"pwl(0 0 {self.ring3_start:.6g} 0 {self.ring3_start + 50e-12:.6g} {{vdd}})"),
+            source(f"en{t}", f"pwl(0 0 {self.start:.6g} 0 {self.start + 50e-12:.6g} {{vdd}})"),
             f"Vclose{t} close_src{t} 0 {closure}",
             f"Xclose{t} closure{t} close_src{t} vdrv 0 sg13g2_buf_1",
-            f"Xbias{t} vdd 0 en vbn{t} vbp{t} trng_bias",
-            f"Xcore{t} vdd 0 vbn{t} vbp{t} ext_en{t} run{t} inj_on{t} inj_onb{t} {trims} outp{t} outn{t} ext_clk{t} trng_core",
-            f"Xcontrol{t} vdd 0 ext_en{t} closure{t} {'logic_hi' if self.cal else 'logic_lo'} ext_clk{t} "
+            f"Xbias{t} vdd 0 en{t} vbn{t} vbp{t} trng_bias",
+            f"Xcore{t} vdd 0 vbn{t} vbp{t} en{t} run{t} inj_on{t} inj_onb{t} {trims} outp{t} outn{t} ext_clk{t} trng_core",
+            f"Xcontrol{t} vdd 0 en{t} closure{t} {'logic_hi' if self.cal else 'logic_lo'} ext_clk{t} "
             f"run{t} inj_on{t} div{t} div_b{t} trng_control",
             f"Xinj_onb{t} inj_onb{t} inj_on{t} vdd 0 sg13g2_inv_1",
             f"Xload_p{t} load_p{t} outp{t} vdrv 0 sg13g2_buf_1",
@@ -126,13 +129,12 @@ class Copy:
 
 
 def copies_deck(copies, stop, name, vectors, step=None):
-    """Every copy with its own bias, all started at 1 ns; logic levels through 1 kOhm.
+    """Every copy with its own bias; logic levels through 1 kOhm.
 
     Four cores on one bias stalled their ring3s together after the first edge, from the rings'
     combined kick on the bias lines, so no copy shares its bias.
     """
-    lines = [supplies(), source("en", "pwl(0 0 1n 0 1.05n {vdd})"),
-             source("logic_hi", "dc {vdd}"), source("logic_lo", "dc 0")]
+    lines = [supplies(), source("logic_hi", "dc {vdd}"), source("logic_lo", "dc 0")]
     for copy in copies:
         lines += copy.lines()
     lines.append(transient(step or LOCK_STEP, stop, name, vectors))
@@ -201,7 +203,7 @@ def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra
 
 def _free_running(corner, name, code, temp, stop, start, extra):
     vectors = ["v(outp0)", "v(div0)"]
-    copy = Copy("0", code, 2e-9, cal=True, extra_ff=extra or (0.0, 0.0))
+    copy = Copy("0", code, 1e-9, cal=True, extra_ff=extra or (0.0, 0.0))
     run(corner, name, copies_deck([copy], stop, name, vectors, STEP), temp)
     t, v = waves(corner, name, vectors)
     f_osc = measure.frequency(t, v["v(outp0)"], corner_mid(corner), start, stop)
@@ -226,9 +228,9 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def lock_run(corner, name, code, ring3_start=10e-9, closure=60e-9, after=80e-9, temp=None):
+def lock_run(corner, name, code, start=1e-9, closure=45e-9, after=85e-9, temp=None):
     """One closure with the given code, on the same deck as the count; the Settle result or None."""
-    copy = Copy("0", code, ring3_start, closure)
+    copy = Copy("0", code, start, closure)
     (settle, _), = copies_run(corner, name, [copy], closure + after, temp)
     return settle
 

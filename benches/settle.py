@@ -1,13 +1,13 @@
-"""Settle bench: four cores on one bias, their injection rings started a quarter of a period apart."""
+"""Settle bench: four cores started a quarter of a ring3 period apart, closed together."""
 
 import sys
 
 from benches import bench
 from trng import measure
 
-RING3_START = 30e-9
-CLOSURE = 80e-9
-AFTER = 100e-9
+START = 1e-9
+CLOSURE = 45e-9
+AFTER = 95e-9
 
 
 def main():
@@ -18,7 +18,7 @@ def main():
     bench.figure("f_ext_mhz", f_ext / 1e6)
 
     # FOUR START PHASES
-    copies = [bench.Copy(k, code, RING3_START + k * period / 4, CLOSURE) for k in range(4)]
+    copies = [bench.Copy(k, code, START + k * period / 4, CLOSURE) for k in range(4)]
     times = []
     for k, (settle, _) in enumerate(bench.copies_run(corner, "settle", copies, CLOSURE + AFTER)):
         if settle is None:

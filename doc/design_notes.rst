@@ -82,3 +82,98 @@ Benches
   settled, and the closure follows at 100 ns.
 - **Hierarchical names.** A bench capacitor on ``xcore0.xring5.inj`` made a new floating node,
   because that net is the core's ``inj``. The characterisation names it ``xcore0.inj``.
+
+Revision: tracking rings, sleep header and readiness
+-----------------------------------------------------
+
+Figures in this section come from the characterisation runs named with them. Those runs were
+made during design with scratch decks built from the netlists as committed, on the schematic;
+the decks themselves are not kept. The corner figures of the CI run are in the README.
+
+Ring stage
+~~~~~~~~~~
+
+We replaced the starved inverter by ``trng_stage``: six NMOS and six PMOS starve units on a
+shared node each, a steering switch pair, a MIM ramp capacitor, a restoring inverter and a tap
+inverter. Ring3 turns on the sixth unit of each side, ring5 keeps it as a dummy, so both rings
+carry six unit drains. Ring5 has three parity inverters and ring3 one, which makes the fixed
+delays of T5 and 2 T3 equal. Free-running x (tt 25 C, 1.2 V) is +0.50%, and over tt, ss, ff,
+sf and fs at 25 C it spans -0.03% to +1.19%. At -20 and 85 C it stays within 0.7% of its 25 C
+value at every process corner at 1.2 V. At ff, 1.32 V it moves 1.75% from -20 to 85 C. Over
+1.08, 1.2 and 1.32 V at tt it reads +0.99, +0.50 and +0.17%. Every ring node comes within 31 mV
+of both rails at every corner. These are the first cut of the stage, before the centring
+capacitor, from 21 free-running runs with the real bias.
+
+- **Gate load on the injected node.** A five-leg replica behind the gate slowed ring5 by 17%
+  (x = -12.6%), and a capacitor share on ring3 could not match it, because the gate load sits
+  behind the switch resistance. Fix: the sync legs join behind one output pair, the gate is
+  minimum size, and every ramp of both rings carries an open gate.
+- **Switch drop did not scale.** x moved 0.96% for a 5.5% change of bias current, because ring3
+  pushes 6/5 of the current through the same switch. Fix: wider switches (0.35% for 7%).
+- **Weak restoring inverters.** Minimum restoring inverters took about 240 ps from ramp to
+  edge against 150 ps of ramp. Fix: 0.3/0.6 um restoring, parity and tap inverters.
+- **Ring3 stall on a shared bias.** Four cores on one bias in a bench deck stopped their ring3s
+  after the first edge for 60 ns. Fix: each copy of a multi-copy deck has its own bias.
+- **Ring3 waits for its bias.** A ring3 enabled before its bias has settled gives one edge and
+  then waits until the PMOS bias arrives (25.4 ns at tt), so four copies started a quarter
+  period apart restarted together and every start phase gave the same lock. The first lock
+  table of this revision was made that way and was discarded. Fix: each copy's en starts its
+  bias, ring3 and divider together, so the copies are exact time shifts of each other.
+- **Frequency (open).** Ring5 runs at 296 MHz at tt, not near 400 MHz, because the edges take
+  about half the period. Two more attempts were recorded. With 1.0/2.0 um restoring and parity
+  inverters and half-width switches, ring5 ran at 403 MHz, but x read +2.7 to +2.9% at ss,
+  1.08 V and -4.2 to -4.8% at ff, 1.32 V, with ramps stopping 73 to 160 mV short of the
+  rails. With 0.6/1.2 um inverters it ran at 422 MHz, tracked over temperature within 0.6%, and
+  read +1.9% (tt), +3.2% (ss, 1.08 V) and 0.0% (ff, 1.32 V), but it drew 96 uA in ring3 against
+  74 uA and missed the rails by 105 mV at ff, 85 C. We kept the first stage.
+- **Mismatch (open).** Sigma of x over 10 seeds is 1.67% against the 1% budget. With mismatch
+  on the starve units alone it is 0.29%, and on the restoring, parity and tap inverters alone
+  1.39%. The two larger-inverter attempts above gave 1.89% and 1.87% over the same seeds, so
+  larger inverters alone do not cure it. The 50-sample run (``make mismatch``) was not made.
+- **Starve headroom (open).** At the moment a ramp crosses mid-supply, VDS - Vdsat of the starve
+  units is below the 50 mV budget at every corner on at least one side, and negative on the
+  PMOS side at the hot corners. The fast rise ramp reaches mid-swing before the edge has turned
+  the PMOS switch fully on.
+- **Multi-finger units.** The kit's model draws threshold and mobility mismatch from the total
+  area, so one five-finger device should vary like five units. Over the same 10 seeds it gave
+  1.00% against 1.67%. With 10 samples this neither shows nor rules out equality, so the units
+  stay repeated instances. The multi-finger netlist would save about 12% of simulation time.
+
+Injection and trim
+~~~~~~~~~~~~~~~~~~
+
+- **Ranges below the free-running offset.** The legs pull ring5 faster, so code 0 locked from
+  about -4% to +0.5% (four start phases at tt) while the free-running part sat at +0.5%.
+  Fix: a centring MIM capacitor on one ring5 ramp, which slows ring5 by about 2.7%.
+- **Lock window too short.** A run that starts near the unstable point needed more than 50 ns
+  and was counted as unlocked. Fix: the lock test waits 80 ns after the closure, runs several
+  start phases a point and prints the escape time.
+
+Sleep and readiness
+~~~~~~~~~~~~~~~~~~~
+
+- **Header too small.** At 24 um the header dropped 24.8 mV at tt, because the kit cells draw
+  about 88 uA. Fix: 48 um (12 fingers of 4 um, l = 0.5 um), 16.4 mV average at ss, 1.08 V, 85 C
+  with ring3's clock at 800 MHz (block bench ``trng_header_tb``).
+- **Operating point at ss, -20 C.** Every node came out NaN with the rail collapsed. Fix:
+  ``.option rshunt=1e12`` in the wake decks.
+- **Sampler latch at mid-supply in a deck that starts asleep.** Fix: ``.ic`` on the latch.
+- **Headed output clamped high.** A kit cell ties its PMOS bulk to its supply pin, so a clamp
+  to vdd would forward-bias the drains into the collapsed well. Every clamp pulls to vss and
+  ``inj_onb`` is driven from the true supply.
+- **Sleep split.** With the first-cut core at ff, 1.32 V, 85 C the macro drew 62.6 nA after
+  leaving a running closure: bias 4.7, core 32.5, sampler 5.2, header block 20.2 (of which the
+  header's off current 11.7). 5 to 6 nA of it, seen only after a running closure, is not
+  explained (block bench ``trng_sleep_tb``).
+- **Readiness at ff rests on a ring3 stall (open).** With the first-cut rings at ff, -20 C the
+  30 ns closure was blocked only because ring3 paused after its first edges. Readiness comes at
+  about the ring3 start plus 22 ring3 periods: 40.3 ns at tt, 71.6 at ss 85 C, 83.8 at ss -20 C
+  and 32.8 at ff -20 C with the first-cut rings.
+
+Benches
+~~~~~~~
+
+- **Lock runs at 20 ps.** One closure gave the same settle time within 0.02 ns and phase within
+  2 degrees at 20 ps as at 10 ps, in 80% of the time. Counts stay at 10 ps.
+- **Looser tolerance rejected.** ``reltol=1e-3`` made ngspice write repeated time points, which
+  the waveform reader refuses. The benches keep 1e-4.

@@ -106,8 +106,11 @@ the item stands in ``signoff/pending``.
      - Counting the lock branch (``rnd`` XOR the divider state) measures the path delay from
        ``sw_clk`` to the ring5 start and through the divider, not the balance of the output.
      - high
-     - The ``balance`` bench counts ``rnd`` from the sampler and the retime flop, requires
-       every run to lock, and prints where the bit changes.
+     - Superseded by the revised plan, which counts the lock branch so that runs k and k + 8
+       cannot complement each other (R5). The ``balance`` bench now takes the ring5 phase
+       against the divider, splits it into the two lock states and takes each against the
+       divider's state at the closing edge. Every run must lock, and the bench prints where
+       the state changes.
      - ``balance`` bench.
    * - C5
      - Found while sizing the sync inverter: injection through a starved inverter pulls ring5
@@ -119,3 +122,125 @@ the item stands in ``signoff/pending``.
        designed 5% below f_ext/2 where the lock ranges lie. The review's bound r <= 0.5 no
        longer follows from the trim rule, so ``settle_ns`` is the check.
      - ``tools/lock_range.py`` table, ``settle`` and ``trim`` benches.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was reviewed on its schematic (F1 to F5), and the revised plan was reviewed by
+hand (V1 to V5). Architecture changes made while building the revision got the same review and
+are listed as A1 to A4. "Open" means the fix is not met yet and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The ring ratio does not track: x from -47% (ff) to +17% (ss) against lock ranges 4 to
+       6% wide, because a starved inverter switches at its switch devices' thresholds.
+     - high
+     - One stage cell (``trng_stage``) for both rings: a ramp node charged by the starve units
+       over a MIM capacitor, a restoring inverter, six unit drains on the switch side in both
+       rings, three parity inverters in ring5 against one in ring3 so the fixed delays cancel,
+       and an open transmission gate on every ramp. x now lies between -0.03% and +1.33% over
+       the process corners and within 0.7% over temperature at 1.2 V.
+     - ``make tracking``; ``settle``, ``function`` and ``balance`` at every corner.
+   * - F2
+     - Mismatch came from the minimum switches: sigma of x 4.7%.
+     - high
+     - Starve units of 0.96 um2 (NMOS) and 0.8 um2 (PMOS). Open: sigma of x is 1.67% over
+       10 samples, now set by the minimum-length restoring and parity inverters (1.39% with
+       mismatch on them alone, 0.29% on the starve units alone).
+     - ``make mismatch``; ``mismatch_lock`` (20 samples) in CI.
+   * - F3
+     - Lock ranges narrow and moving with the code; the lock test counted slow escapes as
+       unlocked.
+     - high
+     - The legs join behind one output pair and every code widens and shifts the range; a
+       centring capacitor on one ring5 ramp puts a typical part mid-way. The lock test runs
+       several start phases a point with the escape time printed. Open: the table was made with
+       two phases a point, not eight.
+     - ``make lock-range``, ``trim``, ``mismatch_lock``.
+   * - F4
+     - Sleep current 186 nA at ff, 1.32 V, 85 C, mostly the kit cells.
+     - high
+     - Every kit cell behind a 48/0.5 um PMOS header with a 1 pF rail capacitor, outputs
+       clamped low, flops reset until the switched rail is up (``trng_header``).
+     - ``sleep`` bench; the planted fault on the bias header.
+   * - F5
+     - Benches that show less than they seem: one bit value only, bench sources for ``run``,
+       balance over budget, detune capacitors named alike.
+     - medium
+     - ``function`` delays its second closure by half a ring3 period and prints both values;
+       ``settle``, ``balance`` and ``trim`` close through ``trng_control`` (the macro's own
+       injection gate, stop flops, run gate and divider); detune capacitors carry the copy's
+       tag; ``sleep`` and ``startup`` are plain decks.
+     - The benches themselves.
+   * - V1
+     - A closure block counted in ring cycles blocks the 100 ns closure at the slow corner, and
+       a count that powers up mid-way wraps.
+     - high
+     - ``trng_ready``: twelve flops shift in a one on divided ring3 cycles, and a flop takes
+       the result on the rising edge of the switch clock, so a blocked closure stays blocked
+       for its whole high half. The flops stay in reset until the switched rail is up.
+     - Block benches ``trng_ready_tb`` and ``trng_ready_worst_tb``; ``function`` (wake).
+   * - V2
+     - Equal leg currents do not remove the pull of the sync inverter.
+     - high
+     - The pull is used: each code shifts the range lower as well as widening it.
+     - ``make lock-range``.
+   * - V3
+     - Doubling codes drive ring5 into takeover.
+     - high
+     - Base leg 0.3 and four legs of 0.075 of the ring5 fall current (code 4 at 0.6) by unit
+       sizing from the same bias. Open: the injected current was not measured at the corners,
+       and the takeover current is not measured.
+     - ``make lock-range``.
+   * - V4
+     - The ring ratio is not 2 whatever C: the injected node's load and the fixed delays add
+       +11 to +14% before trim.
+     - medium
+     - Parity inverters 3:1 (k5 = 1 + 2 k3), an open gate on every ramp of both rings, and the
+       centring capacitor for the residual.
+     - ``make tracking`` (x at tt before trim).
+   * - V5
+     - Three rows alone pass the CI budget.
+     - medium
+     - Lock runs at a 20 ps step (counts stay at 10 ps), several cores in one deck, closures
+       early. Open: see the CPU table of the README.
+     - CI timing.
+   * - A1
+     - Four cores sharing one bias in a bench deck stalled their ring3s together after the
+       first edge, from the rings' combined kick on the bias lines.
+     - medium
+     - Every copy in a multi-copy deck has its own ``trng_bias``, started with its ring3 by the
+       copy's own en, because a ring3 that starts before its bias takes its phase from the bias.
+       ``balance`` therefore does not share one bias start among its sixteen runs, as the plan
+       asked. It runs them in two decks of eight instead.
+     - ``settle``, ``balance``, ``tools/lock_range.py``.
+   * - A2
+     - With restoring inverters large enough to bring ring5 to 400 MHz (attempt 2 and 3 of the
+       stage), x spread to +3.4% (ss) and -4.8% (ff), ramps at ff stopped 100 to 160 mV short of
+       the rails, and ring current rose by a third.
+     - medium
+     - The first stage is kept: ring5 runs at 296 MHz at tt, not near 400 MHz. Every bench
+       takes its periods from the simulated rings. Open as a pending item.
+     - ``startup`` (f_ext), ``balance`` (period).
+   * - A3
+     - Sync legs pull ring5 faster, so the lock ranges lay 2% below the free-running offset.
+     - medium
+     - A centring MIM capacitor on one ring5 ramp slows ring5 by about 2.7%. It scales with
+       the ramp current, so it keeps the tracking.
+     - ``make lock-range``, ``make tracking``.
+   * - A4
+     - The plan allows unit arrays as multi-finger devices once a run shows equal mismatch.
+       The run over the same 10 seeds gave 1.00% against 1.67% for repeated units, which with
+       10 samples neither shows nor rules out equality.
+     - low
+     - Repeated instances are kept.
+     - ``make mismatch`` with 50 samples on both, not run.

@@ -2,10 +2,13 @@
 
 A true random number hard macro for the secure element of a wearable patch chip, on IHP SG13G2
 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It draws one raw bit per period of a
-5 MHz switch clock from second-order sub-harmonic injection locking: a five-stage current-starved
-ring near 400 MHz (`ring5`) is restarted at each rising edge of `sw_clk` and locked by a
-three-stage ring near 800 MHz (`ring3`) into one of two phases half a period apart. A StrongARM
-sampler clocked by `ring3` divided by two reads which phase won.
+5 MHz switch clock from second-order sub-harmonic injection locking. A five-stage current-starved
+ring (`ring5`) is restarted at each rising edge of `sw_clk` and locked by a three-stage ring at
+twice its frequency (`ring3`) into one of two phases half a period apart. A StrongARM sampler
+clocked by `ring3` divided by two reads which phase won. Both rings are built from one stage
+cell, a ramp node charged by identical starve units over a MIM capacitor and a restoring
+inverter, so their ratio follows the unit count over process, supply and temperature. Ring5
+runs at 296 MHz at tt (not the 400 MHz first planned, see the design notes).
 
 ```
           en ──► bias ──vbn/vbp──┬───────────────┬────────────────┐
@@ -14,11 +17,15 @@ sampler clocked by `ring3` divided by two reads which phase won.
                                  │            (base + trim0..3)    ▲      │
                                  │                            inj_on      ├──► StrongARM ─► SR ─► retime ─► rnd
                                  └─clk─► toggle flop ─ div ───────────────┴──────▲ (gated)          ▲ (other edge)
-   sw_clk, cal ──► AND with en ──► glue: run, inj_on, sampler gate          osc_clk, div_clk (cal only) ──► counter
+                                                      │
+   sw_clk, cal ──► AND with en ──► readiness count ──► control: run, inj_on, sampler gate
+                                                          osc_clk, div_clk (cal only) ──► counter
+
+   Every kit cell sits behind a PMOS header that en switches (vdd_switched).
 ```
 
-This is a first cut: every block is on transistors and schematic only. The core is not drawn, the
-real-number model and the counter are not built, and what is open is listed in `signoff/pending`.
+The schematic is complete on transistors. The core is not drawn yet, the real-number model and
+the counter are not built, and what is open is listed in `signoff/pending`.
 
 ## Results
 
@@ -53,33 +60,40 @@ tt is 24.5 degrees. The model, counter and layout rows are not built.
 | Port | Dir | Meaning |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, one domain |
-| `en` | in | 1 runs the macro, 0 is sleep. Must rise on a falling edge of `sw_clk` (see below) |
+| `en` | in | 1 runs the macro, 0 is sleep |
 | `sw_clk` | in | 5 MHz switch clock. High closes the injection and runs `ring5` |
 | `cal` | in | count mode: injection held open, `ring5` free-running, `osc_clk` and `div_clk` driven |
 | `trim0`..`trim3` | in | thermometer code of the sync inverter legs (0 to 4 legs on) |
 | `rnd` | out | raw bit, read on the falling edge of `sw_clk` |
 | `osc_clk`, `div_clk` | out | `ring5` and `ring3`/2 for the counter, held low unless `cal` |
 
-`en` must rise on a falling edge of `sw_clk`, and the next falling edge gives the first bit. A
-closure that starts less than 100 ns after `en` meets a bias and a `ring3` that are still starting,
-and the macro does not yet block it.
+A closure is blocked until the macro is ready: the bias and `ring3` run and a count of twelve
+divided `ring3` cycles has ended, at most 100 ns after `en` rises at every corner (40 ns at tt,
+84 ns at ss, 1.08 V, -20 C). Readiness is taken on the rising edge of `sw_clk`, so a closure
+that starts earlier stays blocked for its whole high half and the first bit comes from the next
+closure. `rnd` is valid on the falling edge of `sw_clk` after each closure that ran.
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
 | `trng_bias` | `spice/trng_bias.spice` | `vdd vss en vbn vbp` |
+| `trng_stage` | `spice/trng_stage.spice` | `vdd vss vbn vbp vbn_add vbp_add run in ramp out tap` |
 | `trng_ring5` | `spice/trng_ring5.spice` | `vdd vss vbn vbp run inj outp outn` |
 | `trng_ring3` | `spice/trng_ring3.spice` | `vdd vss vbn vbp en out clk` |
 | `trng_syncinv` | `spice/trng_syncinv.spice` | `vdd vss vbn vbp in out en0 en1 en2 en3` |
 | `trng_tgate` | `spice/trng_tgate.spice` | `vdd vss a b on onb` |
 | `trng_sampler` | `spice/trng_sampler.spice` | `vdd vss clk inp inn q qb` |
+| `trng_header` | `spice/trng_header.spice` | `vdd vss en vdd_switched reset_b run inj_on inj_onb sample_clk rnd osc_clk div_clk` |
+| `trng_ready` | `spice/trng_ready.spice` | `vdd vss reset_b div sw_en ready go` |
+| `trng_control` | `spice/trng_control.spice` | `vdd vss reset_b closure cal_en ext_clk run inj_on div div_b` |
 | `trng_core` | `spice/trng_core.spice` | `vdd vss vbn vbp en run inj_on inj_onb trim0 trim1 trim2 trim3 outp outn clk` |
 | `shil_trng` | `spice/shil_trng.spice` | `vdd vss en sw_clk cal trim0 trim1 trim2 trim3 rnd osc_clk div_clk` |
 
-The kit's `sg13g2_dfrbp_1` divides `ring3` by two, two more hold `ring5` running for two divider
-cycles after `sw_clk` falls, a third retimes the sampler's decision on the other edge of the
-divider, and an `sg13g2_lgcp_1` gates the sampler clock.
+`trng_control` holds the injection gate, the two stop flops that keep `ring5` running two
+divider cycles after `sw_clk` falls, the run gate and the toggle flop, and the benches close the
+injection through it as the macro does. A kit clock gate stops the sampler clock and a kit flop
+on the other edge of the divider retimes the decision.
 
 ## Trim
 
@@ -98,11 +112,16 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - `make sim` runs the function bench at the typical corner and prints its figures.
 - `make test` runs the unit tests, then `signoff run` on each configuration in `signoff/`, and
   prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
-- `make` builds the gm/ID and starved-delay tables (`tools/`) into `build/tables`.
-- `make lock-range` characterises the lock range of each code again (about 6 minutes on 8 cores).
-- `make blocks` runs the block benches of the bias and the sampler at tt.
+- `make` builds the gm/ID and stage delay tables (`tools/`) into `build/tables`.
+- `make lock-range` characterises the lock range of each code again and rewrites
+  `trng/lock_range.csv`.
+- `make tracking` gives the free-running offset over process, supply and temperature, and
+  `make mismatch` its sigma over 50 fixed-seed samples.
+- `make blocks` runs the block benches at tt.
 
-`.ci/run` installs the Python packages that the tests use and runs `make test`.
+`.ci/run` installs the Python packages that the tests use (numpy, pytest, klayout, gdstk) and
+runs `make test`. `python3 -m tools.layout_rules GDS` measures the kit's LU.b and wide-line
+spacing rules on a drawn layout.
 
 ## CPU time
 
