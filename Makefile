@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 TABLES := build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv build/tables/stage_delay.csv
 
-.PHONY: all tables sim test unit signoff lock-range tracking mismatch blocks clean
+.PHONY: all tables gds layout-rules plot sim test unit signoff lock-range tracking mismatch blocks clean
 
 all: tables
 
@@ -17,11 +17,34 @@ build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv: tools/gmid_table.py
 build/tables/stage_delay.csv: tools/delay_table.py spice/trng_stage.spice
 	$(PYTHON) -m tools.delay_table --out build/tables
 
+# DRAWN CORE
+# The layout and the netlist that LVS compares it with, which drops the schematic's estimated wire loads
+CORE_CELLS := trng_core trng_ring5 trng_ring3 trng_stage trng_syncinv trng_tgate
+
+gds: build/gds/trng_core.gds build/gds/trng_core.spice
+
+build/gds/trng_core.gds: layout/trng_core.py
+	mkdir -p build/gds
+	$(PYTHON) layout/trng_core.py $@
+
+build/gds/trng_core.spice: $(CORE_CELLS:%=spice/%.spice)
+	mkdir -p build/gds
+	cat $^ | grep -v '^Ccw_' > $@
+
+# The layout picture of the README, committed (its generator is layout/plot.py)
+plot: build/gds/trng_core.gds
+	$(PYTHON) layout/plot.py $< doc/trng_core_layout.png
+
+# The project's own rule checks on the drawn core (LU.b and the wide-line spacings, which the kit's deck
+# leaves out); any violation or an unreadable GDS exits non-zero
+layout-rules: build/gds/trng_core.gds
+	$(PYTHON) -m tools.layout_rules $<
+
 # Typical-corner function bench, as signoff runs it
 sim:
 	signoff sim signoff/trng.toml function --corner tt
 
-test: tables unit signoff
+test: tables gds layout-rules unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -40,7 +63,7 @@ signoff:
 
 # Lock range of each code at tt; rewrites the committed table
 lock-range:
-	$(PYTHON) -m tools.lock_range --out trng/lock_range.csv --work build/lock_range --phases 2 -j $(JOBS)
+	$(PYTHON) -m tools.lock_range --out trng/lock_range.csv --work build/lock_range -j $(JOBS)
 
 # Free-running x over process, supply and temperature
 tracking:

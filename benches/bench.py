@@ -9,9 +9,9 @@ from benches import kit
 from trng import count, measure, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEVELS = ["spice/trng_ring5.spice", "spice/trng_ring3.spice", "spice/trng_core.spice", "spice/shil_trng.spice"]
 LEAVES = ["trng_bias", "trng_stage", "trng_syncinv", "trng_tgate", "trng_sampler", "trng_header", "trng_ready",
           "trng_control"]
+CORE_PARTS = ["trng_ring5", "trng_ring3", "trng_stage", "trng_syncinv", "trng_tgate"]
 
 
 class BenchError(RuntimeError):
@@ -71,7 +71,7 @@ def run(corner, name, body, temp=None):
     folder = corner.dir
     kit.spiceinit(folder)
     deck = [f"* {name}", corner.header_at(temp), f".include {corner.netlist}", f".include {kit.stdcells()}"]
-    deck += [f".include {ROOT / level}" for level in LEVELS]
+    deck += [f".include {path}" for path in schematics(corner.netlist.read_text())]
     deck += [body, ".end", ""]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck))
@@ -82,6 +82,19 @@ def run(corner, name, body, temp=None):
     if result.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {path}: {fatal.group(0) if fatal else 'exit %d' % result.returncode}")
     return log
+
+
+def schematics(netlist):
+    """The project's subcircuit files that a deck needs beside the netlist that signoff hands it.
+
+    Where the netlist holds the drawn core, its parts are left out. The analog configuration hands
+    the extracted core alone, so the bias and the glue come from their schematics.
+    """
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.M | re.I)}
+    cells = LEAVES + ["trng_ring5", "trng_ring3", "trng_core", "shil_trng"]
+    if "trng_core" in defined:
+        cells = [cell for cell in cells if cell not in CORE_PARTS]
+    return [ROOT / "spice" / f"{cell}.spice" for cell in cells if cell not in defined]
 
 
 def waves(corner, name, vectors):
@@ -100,7 +113,8 @@ class Copy:
     en does, so copies with other starts are exact time shifts of each other. A ring3 started
     before its bias has settled waits for the bias and takes its phase from it, not from its own
     start. The closure rises at closure and stays high. With cal set, count mode keeps the
-    injection open and ring5 free-running.
+    injection open and ring5 free-running. cal meets en in a kit gate, as in the macro: a cal
+    held high in sleep runs ring5 with its bias off, and the operating point fails at ss.
     """
 
     def __init__(self, tag, code, start, closure=None, cal=False, extra_ff=(0.0, 0.0)):
@@ -116,10 +130,10 @@ class Copy:
             source(f"en{t}", f"pwl(0 0 {self.start:.6g} 0 {self.start + 50e-12:.6g} {{vdd}})"),
             f"Vclose{t} close_src{t} 0 {closure}",
             f"Xclose{t} closure{t} close_src{t} vdrv 0 sg13g2_buf_1",
-            f"Xbias{t} vdd 0 en{t} vbn{t} vbp{t} trng_bias",
-            f"Xcore{t} vdd 0 vbn{t} vbp{t} en{t} run{t} inj_on{t} inj_onb{t} {trims} outp{t} outn{t} ext_clk{t} trng_core",
-            f"Xcontrol{t} vdd 0 en{t} closure{t} {'logic_hi' if self.cal else 'logic_lo'} ext_clk{t} "
-            f"run{t} inj_on{t} div{t} div_b{t} trng_control",
+            f"Xbias{t} vdd 0 en{t} vbn{t} vbp{t} vdd_core{t} trng_bias",
+            f"Xcore{t} vdd_core{t} 0 vbn{t} vbp{t} en{t} run{t} inj_on{t} inj_onb{t} {trims} outp{t} outn{t} ext_clk{t} trng_core",
+            f"Xcal_gate{t} cal_en{t} {'logic_hi' if self.cal else 'logic_lo'} en{t} vdd 0 sg13g2_and2_1",
+            f"Xcontrol{t} vdd 0 en{t} closure{t} cal_en{t} ext_clk{t} run{t} inj_on{t} div{t} div_b{t} trng_control",
             f"Xinj_onb{t} inj_onb{t} inj_on{t} vdd 0 sg13g2_inv_1",
             f"Xload_p{t} load_p{t} outp{t} vdrv 0 sg13g2_buf_1",
             f"Xload_n{t} load_n{t} outn{t} vdrv 0 sg13g2_buf_1",
@@ -165,9 +179,12 @@ def supplies():
 
 
 def transient(step, stop, name, vectors):
+    # Asleep at the start, the core rail behind its header is held by leakage alone, and at ss, -20 C
+    # the operating point of four copies failed even with 1 TOhm on every node. 10 GOhm passes, and its
+    # 0.1 nA a node is lost against the microamps of the rings.
     saved = " ".join(vectors)
     return "\n".join([
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 rshunt=1e10",
         f".save {saved}",
         ".control",
         "set wr_singlescale",
@@ -193,9 +210,10 @@ def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra
     """Both rings free-running with the injection open, as in count mode.
 
     A bench that asks twice for the same conditions (the count at 25 C and the closures at a
-    25 C corner) gets the first run's frequencies.
+    25 C corner) gets the first run's frequencies. The key holds the corner's folder and models,
+    because a characterisation worker runs many corners in one process.
     """
-    key = (code, corner.temp if temp is None else temp, stop, start, extra)
+    key = (str(corner.dir), corner.header, code, corner.temp if temp is None else temp, stop, start, extra)
     if key not in _FREE_RUNS:
         _FREE_RUNS[key] = _free_running(corner, name, code, temp, stop, start, extra)
     return _FREE_RUNS[key]

@@ -15,10 +15,12 @@ def main():
     code, _ = bench.production_code(corner, diagnose=True)
 
     # CLOSURE TIMES
-    # The second closure comes half a ring3 period late, so it takes the other lock branch and
-    # both bit values reach rnd; a plain 200 ns spacing repeats the bit for about ten closures.
+    # The two lock states lie half a ring5 period, one ring3 period, apart. The second closure comes
+    # one ring3 period late, so it starts ring5 in the other state's basin and both bit values reach
+    # rnd; a plain 200 ns spacing repeats the bit for about ten closures, and half a ring3 period
+    # flipped it at tt but not at ff, -20 C.
     _, f_ext = bench.free_running(corner, "free")
-    closures = (100e-9, 300e-9 + 0.5 / f_ext, 500e-9)
+    closures = (100e-9, 300e-9 + 1 / f_ext, 500e-9)
     print(f"f_ext {f_ext / 1e6:.1f} MHz, closures at " + ", ".join(f"{c * 1e9:.3f}" for c in closures) + " ns")
 
     body = "\n".join([bench.top_bench(code, closures=closures, high=HIGH),

@@ -6,6 +6,11 @@ centrelock start-up from enable
 .include ../spice/shil_trng.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* SOLVER
+* At ss, -20 C the sleeping domain behind the header is held by leakage alone, and the operating point
+* fails without a shunt on every node. 1 TOhm adds about 1 pA a node.
+.option rshunt=1e12
+
 * SUPPLIES
 * The bench drivers have their own supply, so that vdd carries the macro alone.
 Vdd vdd 0 {vdd}
@@ -34,22 +39,32 @@ save v(vdd) v(xtop.vbn) v(xtop.vbp) v(xtop.ext_clk)
 tran 10p 150n
 
 * BIAS WITHIN 2%
-* The final value is the mean over the last 20 ns, because the rings ripple the bias lines.
+* The rings kick the bias lines at every edge, so the test is on the mean over one ring5 period
+* (two ring3 periods), taken at every nanosecond, against the mean over the last 20 ns.
 meas tran supply avg v(vdd) from=130n to=150n
+let half = supply / 2
+meas tran final_period trig v(xtop.ext_clk) val=$&half rise=1 td=140n targ v(xtop.ext_clk) val=$&half rise=2 td=140n
+let window = 2 * final_period
 meas tran vbn_final avg v(xtop.vbn) from=130n to=150n
-let vsg = v(vdd) - v(xtop.vbp)
-meas tran vsg_final avg vsg from=130n to=150n
-let vbn_out = abs(v(xtop.vbn) - vbn_final) gt 0.02 * vbn_final
-let vsg_out = abs(vsg - vsg_final) gt 0.02 * vsg_final
-let bias_ns = vecmax(time * vbn_out) * 1e9 - 1
-if vecmax(time * vsg_out) * 1e9 - 1 gt bias_ns
-  let bias_ns = vecmax(time * vsg_out) * 1e9 - 1
+meas tran vbp_final avg v(xtop.vbp) from=130n to=150n
+let vsg_final = supply - vbp_final
+let bias_ns = 0
+let start = 1n
+while start + window lt 150n
+  let stop = start + window
+  meas tran vbn_mean avg v(xtop.vbn) from=$&start to=$&stop
+  meas tran vbp_mean avg v(xtop.vbp) from=$&start to=$&stop
+  if abs(vbn_mean - vbn_final) gt 0.02 * vbn_final
+    let bias_ns = stop * 1e9 - 1
+  end
+  if abs(supply - vbp_mean - vsg_final) gt 0.02 * vsg_final
+    let bias_ns = stop * 1e9 - 1
+  end
+  let start = start + 1n
 end
 
 * RING3 PERIOD WITHIN 1%
 * The period is taken at every nanosecond, and ring3 has settled after the last one that is off by more than 1%.
-let half = supply / 2
-meas tran final_period trig v(xtop.ext_clk) val=$&half rise=1 td=140n targ v(xtop.ext_clk) val=$&half rise=2 td=140n
 let ring3_ns = 0
 let start = 1n
 let count = 0

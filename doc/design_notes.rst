@@ -177,3 +177,153 @@ Benches
   2 degrees at 20 ps as at 10 ps, in 80% of the time. Counts stay at 10 ps.
 - **Looser tolerance rejected.** ``reltol=1e-3`` made ngspice write repeated time points, which
   the waveform reader refuses. The benches keep 1e-4.
+
+Corners and sleep, second pass
+------------------------------
+
+The figures here come from ``signoff sim`` runs of one bench at one corner on the schematic, or
+from scratch decks built from the committed netlists, as each item says. The decks are not kept.
+
+- **Count deck failed at ss.** The clean-clone CI run of commit 8413b4c stopped every 25 C count at
+  ss with "timestep too small" at the operating point, every node NaN. The bench copy drove the
+  control cells' ``cal_en`` straight from ``cal``, so in sleep ring5 had ``run`` high with its bias
+  off and no defined state. Fix: each copy gates ``cal`` with its ``en`` in a kit ``and2``, as the
+  macro does. x at ss, 1.08 V then came out -1.94% at 25 C and -2.28% at -20 C (scratch count decks).
+- **Start-up read the ring ripple as bias settling.** ``startup`` printed 148.5 ns at tt because
+  the rings kick the bias lines at every edge by more than 2%, so the instantaneous test never
+  passed. Fix: the test takes the mean over one ring5 period at every nanosecond. The deck then
+  gives 58.7 ns at tt and 67.9 ns at ss, -20 C (ring3 the later of the two in both; bias 50.4 and
+  57.8 ns), from ``signoff sim ... startup`` before the core header below.
+- **Operating point at ss, -20 C in the start-up deck.** As in the wake decks, fixed with a
+  1 TOhm shunt on every node. With the core header the multi-copy decks needed 10 GOhm: four
+  asleep copies at ss, -20 C failed at 1 TOhm and passed at 10 GOhm.
+- **Sleep current of the new core.** At ff, 1.32 V, 85 C the sleep deck gave 126.3 nA, split
+  with a scratch copy of the macro that metered each block's supply: ring5 54.3, ring3 39.5,
+  header block 17.9, sampler 5.4, bias 4.7, sync inverter 4.6 nA. Device currents at the
+  operating point of ring5 alone put it in the off PMOS of the restoring inverters (2.85 nA
+  each), the open transmission gates (about 2.6 nA on each ramp, through the hold PMOS), and
+  ring5's first stage, whose switch holds its run gate across the full supply (8.4 nA). Each stage
+  leaks through one minimum PMOS whichever way it is parked, because the restoring and tap
+  inverters see opposite levels. Fix: a core header in the bias block (80/0.5 um, 1.9 pF on
+  ``vdd_core``) in front of the bias, both rings and the sync inverter. Sleep then measured
+  42.9 nA at ff, 1.32 V, 85 C (``signoff sim ... sleep --corner ff_cold``). The header's mean drop
+  in a count deck was 9.9 mV at ss, 1.08 V, 85 C (99 uA through the copy's supply, ripple 5.8 to
+  15.1 mV) and 13.1 mV at tt, and x moved from -2.26% to -2.00% at tt.
+- **vbp clamp into a collapsed well.** Clamping ``vbp`` to ``vdd`` with the PMOS diodes on
+  ``vdd_core`` would forward-bias their drains into the collapsed well. The clamp pulls to
+  ``vdd_core``.
+- **One bit value at ff, -20 C.** The second closure of ``function`` came half a ring3 period
+  late. The two lock states lie one ring3 period apart (half a ring5 period), so half a ring3
+  period moves the start into the other basin only about half the time. Fix: one ring3 period.
+- **Slow escape at ss, -20 C (open).** With code 1 (count -2.10% at 25 C, -2.28% free-running at
+  -20 C) start phase 2 of 4 did not lock within 95 ns of its closure, while phases 0 and 1
+  settled in 8.5 and 27.4 ns (``signoff sim ... settle --corner ss_cold``, table of two phases a
+  point).
+- **Characterisation cache keyed without the corner.** ``free_running`` kept its results by code
+  and temperature only, so a ``make tracking`` worker that ran several corners returned the first
+  corner's frequencies for the rest (every point at -2.14%). The benches run one corner a process
+  and were not affected. Fix: the key holds the corner's folder and models.
+- **Tracking with the core header.** ``make tracking`` (45 free-running points, schematic, run on
+  the working tree of this change before the new sync inverter) gave x at 25 C, 1.2 V of -2.14%
+  (tt), -1.83% (ss), -2.97% (ff), -2.24% (sf) and -2.12% (fs). The worst drift over -20 to 85 C
+  at one process and supply is 1.23% (ss, 1.08 V), within the 1.5% budget, and 0.93% at ff,
+  1.32 V. Over 1.08 to 1.32 V at 25 C x moves from -1.75% to -2.62% at tt and from -2.25% to
+  -4.00% at ff. Ring5 runs from 172 MHz (ss, 1.08 V, -20 C) to 392 MHz (ff, 1.32 V).
+
+Layout
+~~~~~~
+
+- **First pass wiring.** The first drawn core (6593 um2, every row with its own Metal3 channel)
+  was clean in DRC and LVS, but its extraction put 12.6 fF (ring5) and 16.1 fF (ring3) of wiring on
+  the stage edges and 14.5 fF on every ramp, against estimates of 1 and 0.8 fF. On it the count at
+  tt gave n_osc 1601 (125 MHz) and x = +6.56%, outside every lock range (``signoff sim
+  signoff/trng_core.toml settle --corner tt``). Fix: one compact stage cell with local Metal1 and
+  Metal2 wiring, placed eight times in one orientation, each ring connection a one-row hop.
+- **Second pass.** 6093 um2. Ramps carry 4.3 to 4.6 fF of wiring, stage edges 4.15 to 5.5 fF,
+  the same within 0.55 fF between the rings at every stage, sink 2.1 fF, feed 3.4 fF, the sync
+  output 2.9 fF against 3.2 fF on its replica. The rings sit in two stacks, not interleaved,
+  because interleaving doubled every hop or needed mirrored stages. A scratch count on its
+  extraction (old sync inverter) gave 224 MHz and x = -3.04% at tt, against 280 MHz and -2.14%
+  on the schematic.
+- **Third pass: the trim row.** The sync inverter's trim chain (design review A6) was first
+  drawn with its nodes on long Metal1 and Metal2 runs. Its extraction put 1.9 to 3.5 fF of wiring
+  on the trim nodes against a budget of 0.2 fF, which would roughly double the step of a code on
+  the drawn core, and 4.30 fF on the sync output against 3.23 fF on its replica. The row was
+  redrawn with the chain's N and P rows either side of the well edge and each node a short Metal1
+  bar between them: the trim nodes now carry 0.69 to 0.77 fF and the sync output 3.73 fF against
+  3.24 fF on the replica (``signoff extract signoff/trng_core.toml``, working tree of this change).
+  The 0.5 fF left between the two loads ring5's injected ramp while the switch is closed, about
+  0.5% of x, and is part of the lock table below.
+- **Slips in the redrawn trim row.** The first DRC run of the redraw failed three rules and the
+  project's own check a fourth: a full via pad on the Metal3 track of ``en3b`` stood 0.12 um from
+  the next track (M3.b), a Metal2 riser 0.70 um long had 0.14 um2 (M2.d), the Metal2 pad of the
+  sync pair's ``up`` exit stood 0.165 um under the ``en1b`` riser (M2.b), and the 0.31 um gate
+  contact pads counted as wide Metal1 lines 0.2 um from the strips (M1.e of
+  ``tools/layout_rules.py``). Fixes: the tracks enclose Via2 without pads, every riser is at least
+  0.73 um long, the sync pair's exits enclose Via2 in the riser and the track, and the contact
+  pads are 0.26 by 0.36 um. DRC and LVS pass (``signoff run signoff/trng_core.toml --only
+  drc,lvs``), the own rule check reports no violation, and the core is 6284.6 um2.
+- **Planted layout fault.** The vss rails of the ring rows cross the Metal2 shield; without the
+  Via1 at each crossing the shield, which carries the vss port, is tied to the sync row alone.
+  LVS reports the rings' devices as reaching the rest of vss only through the substrate, so the
+  fault (``tests/faults/shield_rail_vias.patch``) is caught by the ``lvs`` check of the analog
+  configuration, which runs it on every CI run.
+
+Centring after the trim chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Centring capacitor removed.** The centring MIM capacitor on ring5's stage 2 ramp slowed
+  ring5 by about 2.7% so that a typical part sat mid-way in the ranges of the old legs, which
+  pulled ring5 faster. The trim chain instead moves the range up with every code, and the base
+  pair's range now lies around the free-running point: without the capacitor x at tt came out
+  +0.99% (scratch count deck, schematic before back-annotation, 288.6 MHz), inside code 0's range.
+  The capacitor and its layout were taken out.
+- **Back-annotated wire loads.** The schematic's wire capacitors are taken from the Magic
+  extraction of the drawn core (sum of the capacitance lines of each net): ramps 4.3 fF, stage
+  edges 4.2 to 5.5 fF, ring5's outputs 3.4 and 2.5 fF, ring3's clock 3.0 fF, the sync output 3.7 fF,
+  its sources 5.3 and 5.0 fF, the trim nodes 0.7 to 0.8 fF and every transmission gate's replica
+  3.2 fF. The replicas sit on every ramp of both rings, so their 2.7 fF above the old estimate
+  slowed both rings alike: free-running at tt, f_osc went from 197.2 to 179.05 MHz and f_ext from
+  392.7 to 356.6 MHz, and x from +0.45% to +0.42% (``make lock-range`` count decks). The ring
+  frequency stays a pending item.
+- **The back-annotated schematic is slower than the drawn core.** The count of the ``settle``
+  bench on the extracted core gave f_osc 233.54 MHz, f_ext 468.09 MHz and x = -0.22% at tt
+  (``signoff sim signoff/trng_core.toml settle --corner tt``, working tree of this change, settle
+  36.2 ns), against 179.05 MHz, 356.61 MHz and +0.42% on the schematic (``signoff sim
+  signoff/trng.toml settle --corner tt``, settle 18.4 ns). The rings agree within 0.64% of x, which
+  is what the lock table needs, but the schematic runs 23% slow. Two causes stand out on reading
+  the netlists, neither yet measured apart: the stage cell keeps its own wire estimates (0.8 fF on
+  the ramp, 1 fF on the output, 0.5 and 0.8 fF on the unit straps) beside the ring-level figures,
+  which are whole-net sums from the extraction, and the schematic's drain and source areas are
+  those of unshared diffusions, where the drawn stage shares them. Not fixed in this change,
+  since the lock table (61 min) was made on this schematic; it stands as the pending item
+  ``back_annotation``.
+
+Lock table
+~~~~~~~~~~
+
+``make lock-range`` (``tools/lock_range.py``, tt, 1.2 V, 25 C, schematic with the back-annotated
+loads, 246 lock copies in 8 rounds, 61 min with 5 jobs) wrote ``trng/lock_range.csv``. An edge is
+the outermost point where all eight ring3 start phases lock within 90 ns of the closure, found
+with one phase and then run at all eight; the table's comment lines give each edge's escape time
+and the first point outside it.
+
+========  ===========  ===========  ===========  ============
+code      low edge     high edge    half-width   escape (ns)
+========  ===========  ===========  ===========  ============
+0, 1      -4.85%       +3.83%       4.34%        43.0, 40.4
+2         -3.25%       +5.13%       4.19%        43.0, 46.7
+3         -2.03%       +6.48%       4.25%        48.7, 41.4
+4         +1.95%       +6.60%       2.33%        42.6, 41.5
+========  ===========  ===========  ===========  ============
+
+- Codes 0 and 1 are the same circuit (``en0`` has no leg), so the chooser's plus-one rule never
+  leaves a part at the edge of code 0. Codes 1 to 3 move both edges up by 1.2 to 1.6%, as planned;
+  code 4 moves the high edge by only 0.1% and narrows the range to 2.33% each side, because its
+  low edge sits at +1.95% (single-phase points at +1.2% and +1.6% failed, one at +0.4% locked).
+  The union covers -4.85% to +6.60%, against the design centre's +0.42% +/- 6%, which asks for
+  -5.58%: the low side is 0.73% short. These misses stand as the pending item ``trim_ranges``.
+- The takeover deck measures the sync output pair's current against the ring5 stage current:
+  the larger of the two source currents is 0.55 of the stage fall current at tt, 0.56 at ss,
+  1.08 V, 85 C, 0.58 at ss, 1.08 V, -20 C and 0.53 at ff, 1.32 V, -20 C, the same at every code,
+  under the 0.6 that the plan allows.

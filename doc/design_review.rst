@@ -128,7 +128,7 @@ Review of the first cut and of the revised plan
 
 The first cut was reviewed on its schematic (F1 to F5), and the revised plan was reviewed by
 hand (V1 to V5). Architecture changes made while building the revision got the same review and
-are listed as A1 to A4. "Open" means the fix is not met yet and the item stands in
+are listed as A1 to A6. "Open" means the fix is not met yet and the item stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -161,10 +161,11 @@ are listed as A1 to A4. "Open" means the fix is not met yet and the item stands 
      - Lock ranges narrow and moving with the code; the lock test counted slow escapes as
        unlocked.
      - high
-     - The legs join behind one output pair and every code widens and shifts the range; a
-       centring capacitor on one ring5 ramp puts a typical part mid-way. The lock test runs
-       several start phases a point with the escape time printed. Open: the table was made with
-       two phases a point, not eight.
+     - One output pair with a trim chain behind it (A6): every code moves the range up. The
+       lock test runs eight start phases at each edge and prints the escape time and the
+       takeover current. Open (``trim_ranges``): code 4's range is 2.33% wide each side and
+       moves the high edge by 0.1%, and the union (-4.85% to +6.60%) misses the design
+       centre's -6% by 0.73%.
      - ``make lock-range``, ``trim``, ``mismatch_lock``.
    * - F4
      - Sleep current 186 nA at ff, 1.32 V, 85 C, mostly the kit cells.
@@ -176,7 +177,8 @@ are listed as A1 to A4. "Open" means the fix is not met yet and the item stands 
      - Benches that show less than they seem: one bit value only, bench sources for ``run``,
        balance over budget, detune capacitors named alike.
      - medium
-     - ``function`` delays its second closure by half a ring3 period and prints both values;
+     - ``function`` delays its second closure by one ring3 period, which puts ring5 in the
+       other lock state's basin, and prints both values;
        ``settle``, ``balance`` and ``trim`` close through ``trng_control`` (the macro's own
        injection gate, stop flops, run gate and divider); detune capacitors carry the copy's
        tag; ``sleep`` and ``startup`` are plain decks.
@@ -192,21 +194,24 @@ are listed as A1 to A4. "Open" means the fix is not met yet and the item stands 
    * - V2
      - Equal leg currents do not remove the pull of the sync inverter.
      - high
-     - The pull is used: each code shifts the range lower as well as widening it.
+     - The pull is fixed: one source pair at 0.55 of the stage current for every code, and
+       each code adds a gate capacitor to the sync output while the switch is closed, which
+       moves the range up (A6).
      - ``make lock-range``.
    * - V3
      - Doubling codes drive ring5 into takeover.
      - high
-     - Base leg 0.3 and four legs of 0.075 of the ring5 fall current (code 4 at 0.6) by unit
-       sizing from the same bias. Open: the injected current was not measured at the corners,
-       and the takeover current is not measured.
+     - No current leg per code (A6). The takeover deck of ``make lock-range`` measured the
+       injected current at 0.55 (tt), 0.56 and 0.58 (ss, 1.08 V, 85 and -20 C) and 0.53 (ff,
+       1.32 V, -20 C) of the ring5 fall current, the same at every code.
      - ``make lock-range``.
    * - V4
      - The ring ratio is not 2 whatever C: the injected node's load and the fixed delays add
        +11 to +14% before trim.
      - medium
-     - Parity inverters 3:1 (k5 = 1 + 2 k3), an open gate on every ramp of both rings, and the
-       centring capacitor for the residual.
+     - Parity inverters 3:1 (k5 = 1 + 2 k3) and an open gate on every ramp of both rings. The
+       centring capacitor was taken out with A6: x at tt is +0.42% on the back-annotated
+       schematic, inside the range of codes 0 and 1.
      - ``make tracking`` (x at tt before trim).
    * - V5
      - Three rows alone pass the CI budget.
@@ -228,14 +233,15 @@ are listed as A1 to A4. "Open" means the fix is not met yet and the item stands 
        stage), x spread to +3.4% (ss) and -4.8% (ff), ramps at ff stopped 100 to 160 mV short of
        the rails, and ring current rose by a third.
      - medium
-     - The first stage is kept: ring5 runs at 296 MHz at tt, not near 400 MHz. Every bench
-       takes its periods from the simulated rings. Open as a pending item.
+     - The first stage is kept. With the wire loads of the drawn core ring5 runs at 179 MHz at
+       tt, not near 400 MHz. Every bench takes its periods from the simulated rings. Open as a
+       pending item.
      - ``startup`` (f_ext), ``balance`` (period).
    * - A3
      - Sync legs pull ring5 faster, so the lock ranges lay 2% below the free-running offset.
      - medium
-     - A centring MIM capacitor on one ring5 ramp slows ring5 by about 2.7%. It scales with
-       the ramp current, so it keeps the tracking.
+     - A centring MIM capacitor on one ring5 ramp slowed ring5 by about 2.7%. Superseded by A6,
+       whose codes move the range up; the capacitor was taken out.
      - ``make lock-range``, ``make tracking``.
    * - A4
      - The plan allows unit arrays as multi-finger devices once a run shows equal mismatch.
@@ -244,3 +250,27 @@ are listed as A1 to A4. "Open" means the fix is not met yet and the item stands 
      - low
      - Repeated instances are kept.
      - ``make mismatch`` with 50 samples on both, not run.
+   * - A5
+     - With every kit cell headed, the rings, the sync inverter and their loads still drew 103 nA
+       of the 126 nA at ff, 1.32 V, 85 C, through the off PMOS of the restoring inverters and the
+       open transmission gates on every ramp.
+     - high
+     - The bias block heads the core: an 80/0.5 um PMOS that ``en_b`` drives, with a 1.9 pF MIM
+       capacitor on ``vdd_core``. The PMOS diodes that set ``vbp`` sit on the same rail as the
+       starve units, so the drop (about 10 mV at ss, 1.08 V, 85 C) moves no unit current. The
+       ``vbp`` clamp pulls to ``vdd_core``, so no drain is forward-biased into the collapsed well.
+       The planted fault moves to both bias headers.
+     - ``sleep`` bench and its planted fault; ``startup``.
+   * - A6
+     - Legs that add current (C5) pull ring5 faster and drive it into takeover as they add up, and
+       the plan asks each code to shift the range by 1 to 2% as well as widen it.
+     - high
+     - One source pair for every code (2.3/0.5 um PMOS, 2.1/1.2 um NMOS, 0.55 of the stage
+       current at tt), and a chain of three minimum transmission gates, each joining one more
+       0.3/0.55 um NMOS gate capacitor (about 2 fF) to the sync output while the injection is
+       closed. Each code slows the closed ring and moves the range up by 1.2 to 1.6% (codes 1
+       to 3). The codes shift but do not widen the range, since the current stays the same; this
+       departs from the specification's "shift as well as widen" and is recorded in
+       ``trim_ranges``. Codes 0 and 1 are the same circuit: the plus-one rule never runs a part
+       at code 0.
+     - ``make lock-range`` (table in the design notes), ``trim``, ``mismatch_lock``.

@@ -1,8 +1,9 @@
 .subckt shil_trng vdd vss en sw_clk cal trim0 trim1 trim2 trim3 rnd osc_clk div_clk
 
 * ANALOG
-Xbias vdd vss en vbn vbp trng_bias
-Xcore vdd vss vbn vbp en run inj_on inj_onb trim0 trim1 trim2 trim3 outp outn ext_clk trng_core
+* The core runs from the rail that the bias block heads.
+Xbias vdd vss en vbn vbp vdd_core trng_bias
+Xcore vdd_core vss vbn vbp en run inj_on inj_onb trim0 trim1 trim2 trim3 outp outn ext_clk trng_core
 Xsampler vdd vss sample_clk outp outn decision decision_b trng_sampler
 
 * SLEEP HEADER AND CLAMPS

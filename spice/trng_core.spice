@@ -7,6 +7,6 @@ Xgate vdd vss sync inj inj_on inj_onb trng_tgate
 
 * WIRE LOADS
 Ccw_ext ext vss 2f $ ring3 to the sync inverter across the shield, about 12 um
-Ccw_inj inj vss 1f $ gate to ring5, about 6 um
+Ccw_inj inj vss 4.3f $ as every ramp, extracted
 
 .ends trng_core

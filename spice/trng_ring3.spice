@@ -19,9 +19,6 @@ XMd3p vdd edge3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u
 Xload1 vdd vss vss ramp1 vss vdd trng_tgate
 Xload2 vdd vss vss ramp2 vss vdd trng_tgate
 Xload3 vdd vss vss ramp3 vss vdd trng_tgate
-Ccw_ramp1 ramp1 vss 1f $ as the strap from the real gate to inj
-Ccw_ramp2 ramp2 vss 1f $ as ramp1
-Ccw_ramp3 ramp3 vss 1f $ as ramp1
 
 * OUTPUT DRIVERS
 XMon out tap2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the sync output pair and the strap to it
@@ -30,9 +27,16 @@ XMcn clk tap2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XMcp clk tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for equal edges
 
 * WIRE LOADS
-Ccw_edge_x1 edge_x1 vss 1f $ as a stage output
-Ccw_tap2 tap2 vss 0.5f $ tap to both drivers
-Ccw_out out vss 3f $ to the sync inverter, about 20 um
-Ccw_clk clk vss 3f $ to the toggle flop, about 20 um
+* Back-annotated from the Magic extraction of the drawn core, second pass.
+Ccw_ramp1 ramp1 vss 4.3f
+Ccw_ramp2 ramp2 vss 4.3f
+Ccw_ramp3 ramp3 vss 4.3f
+Ccw_edge1 edge1 vss 4.2f
+Ccw_edge2 edge2 vss 4.2f
+Ccw_edge3 edge3 vss 4.9f $ also runs to the parity inverter
+Ccw_edge_x1 edge_x1 vss 5f
+Ccw_tap2 tap2 vss 0.5f
+Ccw_out out vss 2.2f $ with 2 fF on ext in the core, 4.2 fF extracted
+Ccw_clk clk vss 3f
 
 .ends trng_ring3

@@ -9,12 +9,6 @@ Xstage3 vdd vss vbn vbp vss vdd run edge2 ramp3 edge3 tap3 trng_stage
 Xstage4 vdd vss vbn vbp vss vdd run edge3 ramp4 edge4 tap4 trng_stage
 Xstage5 vdd vss vbn vbp vss vdd run edge4 inj edge5 tap5 trng_stage
 
-* CENTRING LOAD
-* One more ramp capacitor slows ring5 by about 2.7%, so that a typical part counts mid-way in the lock
-* ranges, which the sync legs pull below the free-running offset. It scales with the ramp current like the
-* ramps themselves, so the offset still tracks.
-XCcentre ramp2 vss cap_cmim w=1.2u l=1.2u
-
 * PARITY INVERTERS
 * Three here against one in ring3, so that the fixed delays of T5 and 2 T3 are equal.
 XMx1n edge_x1 edge5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the restoring inverter
@@ -47,15 +41,21 @@ XMonn outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 XMonp outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as outp
 
 * WIRE LOADS
-Ccw_ramp1 ramp1 vss 1f $ as the strap from the real gate to inj
-Ccw_ramp2 ramp2 vss 1f $ as ramp1
-Ccw_ramp3 ramp3 vss 1f $ as ramp1
-Ccw_ramp4 ramp4 vss 1f $ as ramp1
-Ccw_edge_x1 edge_x1 vss 1f $ as a stage output
-Ccw_edge_x2 edge_x2 vss 1f $ as a stage output
-Ccw_edge_x3 edge_x3 vss 1f $ as a stage output
-Ccw_tap3 tap3 vss 0.5f $ tap to driver
-Ccw_outp outp vss 3f $ to the sampler, about 20 um
-Ccw_outn outn vss 3f $ as outp
+* Back-annotated from the Magic extraction of the drawn core, second pass.
+Ccw_ramp1 ramp1 vss 4.3f
+Ccw_ramp2 ramp2 vss 4.3f
+Ccw_ramp3 ramp3 vss 4.3f
+Ccw_ramp4 ramp4 vss 4.3f
+Ccw_edge1 edge1 vss 4.2f
+Ccw_edge2 edge2 vss 4.2f
+Ccw_edge3 edge3 vss 4.2f
+Ccw_edge4 edge4 vss 4.2f
+Ccw_edge5 edge5 vss 5.4f $ also runs to the parity inverters
+Ccw_edge_x1 edge_x1 vss 5.5f
+Ccw_edge_x2 edge_x2 vss 5f
+Ccw_edge_x3 edge_x3 vss 5.5f
+Ccw_tap3 tap3 vss 0.5f
+Ccw_outp outp vss 3.4f
+Ccw_outn outn vss 2.5f
 
 .ends trng_ring5

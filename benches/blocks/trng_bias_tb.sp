@@ -18,7 +18,7 @@ Vmid mid 0 {vdd/2}
 Ven en_source 0 PWL(0 0 5n 0 5.05n {vdd} 200n {vdd} 200.05n 0)
 Ren en_source en 1k
 
-Xbias vdd_bias 0 en vbn vbp trng_bias
+Xbias vdd_bias 0 en vbn vbp vdd_core trng_bias
 
 * STARVE LOADS
 * The starve gates of both rings and the sync inverter: 13 NMOS units (w=1u l=2u) and

@@ -38,7 +38,7 @@ Rtrim1 trim_on trim1 1k
 Rtrim2 trim_on trim2 1k
 Rtrim3 trim_on trim3 1k
 
-Xbias vdd_bias 0 en vbn vbp trng_bias
+Xbias vdd_bias 0 en vbn vbp vdd_bias_core trng_bias
 Xcore vdd_core 0 vbn vbp en run inj_on inj_onb trim0 trim1 trim2 trim3 outp outn clk trng_core
 
 * LOADS

@@ -53,7 +53,7 @@ Xload_div load_div div_clk vdrv 0 sg13g2_buf_1
 Vbias_copy vdd_bias 0 {vdd}
 Vcore_copy vdd_core 0 {vdd}
 Vsampler_copy vdd_sampler 0 {vdd}
-Xbias_copy vdd_bias 0 0 vbn_copy vbp_copy trng_bias
+Xbias_copy vdd_bias 0 0 vbn_copy vbp_copy vdd_core_copy trng_bias
 Xcore_copy vdd_core 0 vbn_copy vbp_copy 0 0 0 vdd_core trim0 trim1 trim2 trim3 outp_copy outn_copy ext_copy trng_core
 Xsampler_copy vdd_sampler 0 0 outp_copy outn_copy decision_copy decision_b_copy trng_sampler
 * The copy's SR latch is set, because the operating point can leave it at mid-supply, drawing about 28 uA.

@@ -8,7 +8,8 @@ twice its frequency (`ring3`) into one of two phases half a period apart. A Stro
 clocked by `ring3` divided by two reads which phase won. Both rings are built from one stage
 cell, a ramp node charged by identical starve units over a MIM capacitor and a restoring
 inverter, so their ratio follows the unit count over process, supply and temperature. Ring5
-runs at 296 MHz at tt (not the 400 MHz first planned, see the design notes).
+runs at 179 MHz at tt with the wire loads of the drawn core (not the 400 MHz first planned, see
+the design notes).
 
 ```
           en ──► bias ──vbn/vbp──┬───────────────┬────────────────┐
@@ -24,8 +25,15 @@ runs at 296 MHz at tt (not the 400 MHz first planned, see the design notes).
    Every kit cell sits behind a PMOS header that en switches (vdd_switched).
 ```
 
-The schematic is complete on transistors. The core is not drawn yet, the real-number model and
-the counter are not built, and what is open is listed in `signoff/pending`.
+The schematic is complete on transistors. The core (both rings, the sync inverter and the
+injection switch) is drawn by `layout/trng_core.py` (`make gds`) and judged extracted by
+`signoff/trng_core.toml`; the schematic's wire capacitors are taken from that extraction. The
+real-number model and the counter are not built, and what is open is listed in `signoff/pending`.
+
+![The drawn core: ring5 in the left stack, ring3 top right, the sync inverter's sources above the
+shield and its trim row over ring5's stage 5](doc/trng_core_layout.png)
+
+The picture is written by `make plot` (`layout/plot.py`) from the drawn core.
 
 ## Results
 
@@ -77,7 +85,7 @@ closure. `rnd` is valid on the falling edge of `sw_clk` after each closure that 
 
 | Block | File | Ports |
 |---|---|---|
-| `trng_bias` | `spice/trng_bias.spice` | `vdd vss en vbn vbp` |
+| `trng_bias` | `spice/trng_bias.spice` | `vdd vss en vbn vbp vdd_core` |
 | `trng_stage` | `spice/trng_stage.spice` | `vdd vss vbn vbp vbn_add vbp_add run in ramp out tap` |
 | `trng_ring5` | `spice/trng_ring5.spice` | `vdd vss vbn vbp run inj outp outn` |
 | `trng_ring3` | `spice/trng_ring3.spice` | `vdd vss vbn vbp en out clk` |
@@ -110,8 +118,10 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict. Only SIG
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `make sim` runs the function bench at the typical corner and prints its figures.
-- `make test` runs the unit tests, then `signoff run` on each configuration in `signoff/`, and
-  prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+- `make test` draws the core, runs the project's own rule checks on it, the unit tests, then
+  `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on
+  SIGNOFF FAIL or ERROR, and on any violation of the own rule checks.
+- `make gds` writes `build/gds/trng_core.gds` and the netlist that LVS compares it with.
 - `make` builds the gm/ID and stage delay tables (`tools/`) into `build/tables`.
 - `make lock-range` characterises the lock range of each code again and rewrites
   `trng/lock_range.csv`.
