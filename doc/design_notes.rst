@@ -327,3 +327,28 @@ code      low edge     high edge    half-width   escape (ns)
   the larger of the two source currents is 0.55 of the stage fall current at tt, 0.56 at ss,
   1.08 V, 85 C, 0.58 at ss, 1.08 V, -20 C and 0.53 at ff, 1.32 V, -20 C, the same at every code,
   under the 0.6 that the plan allows.
+
+CI run of 59614b3
+~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME; ``signoff/trng.toml`` ended SIGNOFF OPEN and
+``signoff/trng_core.toml`` SIGNOFF PASS. The README gives the figures; what they show:
+
+- **Extracted core locks where the schematic does not.** The extracted core settled in 36.2,
+  25.0 and 18.5 ns at tt, ss, 1.08 V, -20 C and ff, 1.32 V, -20 C, while on the schematic start
+  phase 0 of 4 did not lock at either ss corner. The schematic runs 23% slower than the drawn core
+  (item "The back-annotated schematic is slower than the drawn core" above), and every window of
+  the benches is fixed in ns, so at ss it holds fewer ring periods. Not yet separated; next step is
+  to take the stage's own wire estimates out of the schematic and to scale the windows by the ring
+  period.
+- **Balance window at ss.** The balance bench judges each run 45 to 110 ns; at ss ring5's period
+  is 8.7 to 9.3 ns, so only 7 edges fall in the window where the lock measure needs 8, and the
+  bench stops with an error. Open, with the window fix above.
+- **First closure at ss.** ``function`` closure 1 ran no ring5 edge at either ss corner. With
+  ring3 at 216 MHz on the schematic, twelve divided cycles of the readiness count take about
+  111 ns after start-up, past the closure at 100 ns. Not yet timed in a bench.
+- **Mismatch samples 6 and 18.** Their counts (delta 30 and -69) lie inside code 1's range, yet
+  they do not lock with it, so mismatch moves something other than x, the sync pair's current or
+  the ramps' unequal rise and fall, for instance. Not yet examined.
+- **CPU time.** 380 CPU minutes against 180; ``balance`` at ff_cold gave no value after 45
+  minutes and ``function`` at ff_cold took about 24 minutes.

@@ -108,6 +108,22 @@ class Device:
     poly: tuple  # x range of the gate
 
 
+def rails(cell, width, height, well_bottom):
+    """A row cell's vss rail with its substrate tie (pSD) at the bottom and its vdd rail with the well tie at the
+    top, contacts every 0.36 um, and the n-well from well_bottom to just over the top rail."""
+    box(cell, METAL1, 0, 0, width, 0.6)
+    box(cell, ACTIV, 0, 0.12, width, 0.48)
+    box(cell, PSD, -0.03, 0.0, width + 0.03, 0.51)
+    box(cell, METAL1, 0, height - 0.6, width, height)
+    box(cell, ACTIV, 0, height - 0.48, width, height - 0.12)
+    box(cell, NWELL, -0.3, well_bottom, width + 0.3, height + 0.15)
+    for tie_y in (0.3, height - 0.3):
+        tx = 0.14
+        while tx + 0.16 <= width - 0.14:
+            box(cell, CONT, tx, tie_y - 0.08, tx + 0.16, tie_y + 0.08)
+            tx += 0.36
+
+
 def kit_device(pcell, params):
     key = (pcell, tuple(sorted(params.items())))
     if key in DEVICES:
@@ -308,17 +324,7 @@ def row_cell(name, columns, full, exits, assigned=(), track_count=TRACKS):
         box(cell, METAL2, vx - 0.1, y0, vx + 0.1, y1)
 
     # RAILS AND TIES
-    box(cell, METAL1, 0, 0, width, 0.6)
-    box(cell, ACTIV, 0, 0.12, width, 0.48)
-    box(cell, PSD, -0.03, 0.0, width + 0.03, 0.51)
-    box(cell, METAL1, 0, height - 0.6, width, height)
-    box(cell, ACTIV, 0, height - 0.48, width, height - 0.12)
-    box(cell, NWELL, -0.3, y_p - 0.7, width + 0.3, height + 0.15)
-    for tie_y in (0.3, height - 0.3):
-        tx = 0.14
-        while tx + 0.16 <= width - 0.14:
-            box(cell, CONT, tx, tie_y - 0.08, tx + 0.16, tie_y + 0.08)
-            tx += 0.36
+    rails(cell, width, height, y_p - 0.7)
 
     risers = {}
     for net, tx, _, _ in terminals:
@@ -617,17 +623,7 @@ def stage_core(height):
         box(cell, METAL3, x - 0.19, level[net] - 0.1, width, level[net] + 0.1)
 
     # RAILS AND TIES
-    box(cell, METAL1, 0, 0, width, 0.6)
-    box(cell, ACTIV, 0, 0.12, width, 0.48)
-    box(cell, PSD, -0.03, 0.0, width + 0.03, 0.51)
-    box(cell, METAL1, 0, height - 0.6, width, height)
-    box(cell, ACTIV, 0, height - 0.48, width, height - 0.12)
-    box(cell, NWELL, -0.3, y_p - 0.7, width + 0.3, height + 0.15)
-    for tie_y in (0.3, height - 0.3):
-        tx = 0.14
-        while tx + 0.16 <= width - 0.14:
-            box(cell, CONT, tx, tie_y - 0.08, tx + 0.16, tie_y + 0.08)
-            tx += 0.36
+    rails(cell, width, height, y_p - 0.7)
     exits = {net: level[net] for net in starts}
     return cell, width, exits, (cap_x, cap_y)
 
@@ -705,17 +701,7 @@ def stage_units(height):
         box(cell, METAL3, 0.0, y - 0.1, width if net in BIAS else reach[net], y + 0.1)
 
     # RAILS AND TIES
-    box(cell, METAL1, 0, 0, width, 0.6)
-    box(cell, ACTIV, 0, 0.12, width, 0.48)
-    box(cell, PSD, -0.03, 0.0, width + 0.03, 0.51)
-    box(cell, METAL1, 0, height - 0.6, width, height)
-    box(cell, ACTIV, 0, height - 0.48, width, height - 0.12)
-    box(cell, NWELL, -0.3, y_p - 0.7, width + 0.3, height + 0.15)
-    for tie_y in (0.3, height - 0.3):
-        tx = 0.14
-        while tx + 0.16 <= width - 0.14:
-            box(cell, CONT, tx, tie_y - 0.08, tx + 0.16, tie_y + 0.08)
-            tx += 0.36
+    rails(cell, width, height, y_p - 0.7)
     return cell, width, tracks
 
 
@@ -897,17 +883,7 @@ def trim_cell():
         box(cell, METAL3, min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
 
     # RAILS AND TIES
-    box(cell, METAL1, 0, 0, width, 0.6)
-    box(cell, ACTIV, 0, 0.12, width, 0.48)
-    box(cell, PSD, -0.03, 0.0, width + 0.03, 0.51)
-    box(cell, METAL1, 0, height - 0.6, width, height)
-    box(cell, ACTIV, 0, height - 0.48, width, height - 0.12)
-    box(cell, NWELL, -0.3, TRIM_P - 0.31, width + 0.3, height + 0.15)
-    for tie_y in (0.3, height - 0.3):
-        tx = 0.14
-        while tx + 0.16 <= width - 0.14:
-            box(cell, CONT, tx, tie_y - 0.08, tx + 0.16, tie_y + 0.08)
-            tx += 0.36
+    rails(cell, width, height, TRIM_P - 0.31)
     ports = {f"en{leg}": (TRIM_PORTS.get(f"en{leg}", min(points[f"en{leg}"])), TRIM_TRACKS[f"en{leg}"])
              for leg in (1, 2, 3)}
     return Trim(cell, width, height, (TRIM_OUT, TRIM_P + 0.15), ports)

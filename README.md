@@ -37,31 +37,42 @@ The picture is written by `make plot` (`layout/plot.py`) from the drawn core.
 
 ## Results
 
-Figures from `signoff run signoff/trng.toml` (schematic view, every analog block as transistors,
-estimated wire loads). The run that made each figure is named beside it. A row not met stands in
-`signoff/pending`.
+Figures from the CI run: `.ci/run` on a clean clone of commit 59614b3 with an empty HOME, which
+ran `signoff run signoff/trng.toml -j 8` and `signoff run signoff/trng_core.toml -j 8`; the first ended
+SIGNOFF OPEN and the second SIGNOFF PASS. A row not met stands in `signoff/pending`.
 
-The figures come from the CI run, the final `.ci/run` of this first cut: a clean clone of commit
-0cf86de with an empty HOME, `signoff run signoff/trng.toml -j 8`. It ended SIGNOFF OPEN. A second
-CI run on commit 26384e5 gave the same figures (spec check 1777 s).
+Schematic view (`signoff/trng.toml`: every analog block as transistors, wire loads back-annotated
+from the extraction of the drawn core):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `settle_ns` | 60 ns max | 24.5 | not locked | not locked | not locked |
-| `wake_ns` | 200 ns max | 129.8 | no valid bit | no valid bit | no valid bit |
-| `function` (valid bits) | 3 min | 3 | 0 | 0 | 0 |
+| `settle_ns` | 60 ns max | 18.4 | not locked | not locked | 52.0 |
+| `wake_ns` | 200 ns max | 110.3 | no valid bit | no valid bit | 116.4 |
+| `function` (valid bits) | 3 min | 3 | 1 | 1 | 3 |
 | `function_typical` | 3 min | 3 | | | |
-| `active_power_uw` | 300 uW max | 171 | | | |
-| `startup_ns` | 100 ns max | 28.0 | 41.0 | 72.5 | 28.5 |
-| `sleep_current_na` (85 C) | 100 nA max | 27.3 | 3.1 | 3.1 | 186 |
-| `ones_of_16` | 6 to 10 | 8 | not locked | not locked | not locked |
-| `mismatch_lock` | every sample | 12 of 20 | | | |
+| `active_power_uw` | 300 uW max | 175.4 | | | |
+| `startup_ns` | 100 ns max | 53.8 | 70.2 | 58.6 | 41.9 |
+| `sleep_current_na` (85 C) | 100 nA max | 4.8 | 0.42 | 0.42 | 42.8 |
+| `ones_of_16` | 6 to 10 | run 5 not locked | bench window | bench window | no value after 45 min |
+| `mismatch_lock` | every sample | 18 of 20 | | | |
 
-The two rings do not track over process yet. Production takes the count at 25 C with the corner's
-process and supply. There, x = (f_osc - f_ext/2)/f_osc is -5.7% at tt, +17.2% at ss and -46.6% at
-ff, but the lock ranges lie between -11.0% and -2.4%. At ss and ff the count is rejected, and the
-benches go on with the code whose range lies nearest, which does not lock. The sampling margin at
-tt is 24.5 degrees. The model, counter and layout rows are not built.
+Extracted view (`signoff/trng_core.toml`: the drawn core extracted by Magic, bias and glue cells
+from the schematic):
+
+| Row | Limit | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `settle_ns` | 60 ns max | 36.2 | 25.0 | 18.5 |
+
+The drawn core is clean in DRC and LVS (6284.6 um2), and the planted faults (bias headers on the
+wrong polarity of `en`, shield crossings without their vias) were caught, by `sleep_current_na`
+and by LVS.
+
+At ss the schematic's closures do not lock within the benches' windows, while the extracted core
+settles in 25.0 ns at ss, 1.08 V, -20 C: the back-annotated schematic runs 23% slower than the
+drawn core (design notes, "Back-annotated wire loads"). At ss the readiness count also blocks the
+first closure of `function`, and the balance bench's window, fixed in ns, holds 7 ring edges where
+its measure needs 8. The sampling margin is 15.4 degrees at tt, against the 30 the plan asks for.
+The model, counter and flow rows are not built.
 
 ## Ports
 
@@ -71,7 +82,7 @@ tt is 24.5 degrees. The model, counter and layout rows are not built.
 | `en` | in | 1 runs the macro, 0 is sleep |
 | `sw_clk` | in | 5 MHz switch clock. High closes the injection and runs `ring5` |
 | `cal` | in | count mode: injection held open, `ring5` free-running, `osc_clk` and `div_clk` driven |
-| `trim0`..`trim3` | in | thermometer code of the sync inverter legs (0 to 4 legs on) |
+| `trim0`..`trim3` | in | thermometer code of the trim chain: `trim1` to `trim3` each join one more capacitor to the sync output while the injection is closed, moving the lock range up; `trim0` has no leg |
 | `rnd` | out | raw bit, read on the falling edge of `sw_clk` |
 | `osc_clk`, `div_clk` | out | `ring5` and `ring3`/2 for the counter, held low unless `cal` |
 
@@ -135,19 +146,19 @@ spacing rules on a drawn layout.
 
 ## CPU time
 
-Wall time of each run of the CI run, on 8 cores with 8 jobs. Each run is one ngspice thread, so this
-is also its CPU time.
+Wall time of each run in the CI run of 59614b3 (from the first to the last file of its run folder),
+on 8 cores with 8 jobs, so each run shared a core with others. Each run is one ngspice thread.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | All runs |
 |---|---|---|---|---|---|
-| `startup` | 57 s | 55 s | 55 s | 76 s | 4.0 min |
-| `settle` | 570 s | 457 s | 425 s | 796 s | 37.5 min |
-| `function` | 592 s | 559 s | 558 s | 756 s | 41.1 min |
-| `sleep` (85 C) | 184 s | 143 s | 149 s | 158 s | 10.5 min |
-| `balance` | 1421 s | 145 s | 145 s | 188 s | 31.6 min |
-| `trim` (20 samples at tt) | 28 to 95 s a sample | | | | 22.7 min |
+| `startup` | 351 s | 333 s | 261 s | 299 s | 20.7 min |
+| `settle` | 679 s | 522 s | 504 s | 1030 s | 45.6 min |
+| `function` | 997 s | 879 s | 858 s | 1462 s | 69.9 min |
+| `sleep` (85 C) | 391 s | 386 s | 389 s | 455 s | 27.0 min |
+| `balance` | 2471 s | 850 s | 836 s | no value after 2700 s | over 114 min |
+| `trim` (20 samples at tt) | 122 to 154 s a sample | | | | 44.6 min |
+| `settle`, extracted core (tt, ss_cold, ff_cold) | | | | | spec check 1417 s |
 
-The CI run took about 148 CPU minutes. Its wall time was 31 minutes, of which the spec check took
-1846 s. At ss and ff the balance bench stops at the first run that does not lock. Once every corner
-runs all sixteen closures, the total will pass the 180 CPU minute budget unless the benches get
-shorter.
+The whole run took 89.7 minutes of wall time and 380 CPU minutes (user), against the budget of
+180 CPU minutes with no run over 25 minutes: `balance` and `function` are over, and the item stands
+as `ci_budget` in `signoff/pending`.
