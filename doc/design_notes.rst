@@ -352,3 +352,8 @@ CI run of 59614b3
   the ramps' unequal rise and fall, for instance. Not yet examined.
 - **CPU time.** 380 CPU minutes against 180; ``balance`` at ff_cold gave no value after 45
   minutes and ``function`` at ff_cold took about 24 minutes.
+- **Lock table work done twice.** Codes 0 and 1 are one circuit (``en0`` has no leg), yet
+  ``tools/lock_range.py`` searches both codes' edges and the takeover deck measures both: 96 of
+  the 246 lock copies of the table above went to codes 0 and 1, where 48 would have served. Not
+  changed in this change, because the committed table names the tool that made it; the next run
+  of the table should take code 0's points from code 1's.

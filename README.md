@@ -8,8 +8,9 @@ twice its frequency (`ring3`) into one of two phases half a period apart. A Stro
 clocked by `ring3` divided by two reads which phase won. Both rings are built from one stage
 cell, a ramp node charged by identical starve units over a MIM capacitor and a restoring
 inverter, so their ratio follows the unit count over process, supply and temperature. Ring5
-runs at 179 MHz at tt with the wire loads of the drawn core (not the 400 MHz first planned, see
-the design notes).
+runs at 179 MHz at tt on the schematic with the wire loads of the drawn core and at 234 MHz on the
+extracted core (count decks of the `settle` bench in the CI run of 59614b3), not the 400 MHz first
+planned (see the design notes).
 
 ```
           en ──► bias ──vbn/vbp──┬───────────────┬────────────────┐
@@ -87,8 +88,11 @@ The model, counter and flow rows are not built.
 | `osc_clk`, `div_clk` | out | `ring5` and `ring3`/2 for the counter, held low unless `cal` |
 
 A closure is blocked until the macro is ready: the bias and `ring3` run and a count of twelve
-divided `ring3` cycles has ended, at most 100 ns after `en` rises at every corner (40 ns at tt,
-84 ns at ss, 1.08 V, -20 C). Readiness is taken on the rising edge of `sw_clk`, so a closure
+divided `ring3` cycles has ended. The plan asks for readiness at most 100 ns after `en` rises at
+every corner. The block benches gave 40 ns at tt and 84 ns at ss, 1.08 V, -20 C with the first-cut
+rings (schematic); on the present schematic, with ring3 at 216 MHz at that corner, the count alone
+takes about 111 ns, and the CI run of 59614b3 saw the first closure of `function` run no ring5
+edge at both ss corners (pending item `readiness_time`). Readiness is taken on the rising edge of `sw_clk`, so a closure
 that starts earlier stays blocked for its whole high half and the first bit comes from the next
 closure. `rnd` is valid on the falling edge of `sw_clk` after each closure that ran.
 
@@ -157,7 +161,7 @@ on 8 cores with 8 jobs, so each run shared a core with others. Each run is one n
 | `sleep` (85 C) | 391 s | 386 s | 389 s | 455 s | 27.0 min |
 | `balance` | 2471 s | 850 s | 836 s | no value after 2700 s | over 114 min |
 | `trim` (20 samples at tt) | 122 to 154 s a sample | | | | 44.6 min |
-| `settle`, extracted core (tt, ss_cold, ff_cold) | | | | | spec check 1417 s |
+| `settle`, extracted core | 866 s | | 625 s | 1415 s | 48.4 min |
 
 The whole run took 89.7 minutes of wall time and 380 CPU minutes (user), against the budget of
 180 CPU minutes with no run over 25 minutes: `balance` and `function` are over, and the item stands
