@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 TABLES := build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv build/tables/stage_delay.csv
 
-.PHONY: all tables gds layout-rules plot sim test unit signoff lock-range tracking mismatch blocks clean
+.PHONY: all tables gds extract layout-rules plot sim test unit signoff lock-range tracking mismatch blocks clean
 
 all: tables
 
@@ -30,6 +30,12 @@ build/gds/trng_core.gds: layout/trng_core.py
 build/gds/trng_core.spice: $(CORE_CELLS:%=spice/%.spice)
 	mkdir -p build/gds
 	cat $^ | grep -v '^Ccw_' > $@
+
+# The extracted core (capacitance only) that signoff/trng.toml simulates, for the characterisation below
+extract: build/extracted/trng_core.spice
+
+build/extracted/trng_core.spice: build/gds/trng_core.gds build/gds/trng_core.spice
+	signoff extract signoff/trng_core.toml trng_core
 
 # The layout picture of the README, committed (its generator is layout/plot.py)
 plot: build/gds/trng_core.gds
@@ -61,16 +67,16 @@ signoff:
 # CHARACTERISATION
 # Outside CI; the design notes record each result with the run that made it.
 
-# Lock range of each code at tt; rewrites the committed table
-lock-range:
+# Lock range of each code at tt on the extracted core; rewrites the committed table
+lock-range: extract
 	$(PYTHON) -m tools.lock_range --out trng/lock_range.csv --work build/lock_range -j $(JOBS)
 
 # Free-running x over process, supply and temperature
-tracking:
+tracking: extract
 	$(PYTHON) -m tools.tracking --work build/tracking -j $(JOBS)
 
 # Sigma of x over 50 fixed-seed mismatch samples at tt
-mismatch:
+mismatch: extract
 	$(PYTHON) -m tools.mismatch --work build/mismatch --samples 50 -j $(JOBS)
 
 # Block benches, typical corner; each deck names the kit as $$PDK_ROOT

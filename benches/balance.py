@@ -10,12 +10,18 @@ import math
 import sys
 
 from benches import bench
+from trng import measure
 
 RUNS = 16
-DECKS = 2
 START = 1e-9
 CLOSURE = 45e-9
-AFTER = 65e-9
+# The window after the closure: the limit of settle_ns, as in the settle bench, and nine ring5 periods, the
+# eight edges that judge the lock and one to spare, so that a slow corner gets as many edges as a fast one.
+# With 40 ns in place of the limit, run 7 of 16 at tt, which started near the unstable point, was still
+# closing on its lock phase of 86 degrees at the end of its window (40, 56, 69, 78, 82, 84 degrees over
+# its last edges; design notes, "Slow escape").
+LIMIT = 60e-9
+JUDGED = 9
 
 
 def branches(phases, dividers):
@@ -34,17 +40,21 @@ def main():
     bench.figure("period_ns", period * 1e9)
 
     # SIXTEEN START DELAYS
-    per_deck = RUNS // DECKS
-    results = []
-    for deck in range(DECKS):
-        copies = [bench.Copy(k, code, START + k * period / RUNS, CLOSURE)
-                  for k in range(deck * per_deck, (deck + 1) * per_deck)]
-        results += bench.copies_run(corner, f"balance{deck}", copies, CLOSURE + AFTER)
+    copies = [bench.Copy(k, code, START + k * period / RUNS, CLOSURE) for k in range(RUNS)]
+    results = bench.copies_run(corner, "balance", copies, CLOSURE + LIMIT + JUDGED * period)
     for k, (settle, _) in enumerate(results):
         if settle is None:
             print(f"run {k}: ring5 did not lock")
             return 1
     phases = [settle.final_phase_deg for settle, _ in results]
+    # A run that ends between the two lock states sat at the unstable point, drifting too slowly for
+    # the settle measure to see, and is not locked.
+    _, distance = measure.lock_axis(phases)
+    off = [k for k, d in enumerate(distance) if d > measure.LOCK_TOLERANCE_DEG]
+    for k in off:
+        print(f"run {k}: ring5 ended {distance[k]:.0f} deg from both lock states, not locked")
+    if off:
+        return 1
     bits, centre = branches(phases, [divider for _, divider in results])
     for k, ((settle, divider), bit) in enumerate(zip(results, bits)):
         print(f"run {k}: settled {settle.seconds * 1e9:.1f} ns, phase {settle.final_phase_deg:.0f} deg, "

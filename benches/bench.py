@@ -11,6 +11,9 @@ from trng import count, measure, trim
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAVES = ["trng_bias", "trng_stage", "trng_syncinv", "trng_tgate", "trng_sampler", "trng_header", "trng_ready",
           "trng_control"]
+# The drawn core as extracted (capacitance only) by `signoff extract signoff/trng_core.toml`, the view
+# that signoff/trng.toml simulates; `make extract` writes it.
+EXTRACTED = ROOT / "build" / "extracted" / "trng_core.spice"
 CORE_PARTS = ["trng_ring5", "trng_ring3", "trng_stage", "trng_syncinv", "trng_tgate"]
 
 
@@ -37,14 +40,26 @@ class Corner:
             raise BenchError("header has no .temp line")
 
     @classmethod
-    def local(cls, folder, process="tt", vdd=1.2, temp=25, passives="typ", seed=None):
-        """A corner for the project's own characterisation, outside signoff."""
+    def local(cls, folder, process="tt", vdd=1.2, temp=25, passives="typ", seed=None, view="extracted"):
+        """A corner for the project's own characterisation, outside signoff.
+
+        The core is the extracted one, as signoff/trng.toml simulates it, or with view "schematic" its
+        schematic with the estimated wire loads.
+        """
         folder = pathlib.Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         lines = kit.corner_models(process, passives, mismatch=seed is not None)
         lines += [f".option seed={seed or 1}", f".temp {temp:g}", f".param vdd={vdd:g}"]
         (folder / "header.spice").write_text("\n".join(lines) + "\n")
-        cells = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in LEAVES)
+        if view == "extracted":
+            if not EXTRACTED.is_file():
+                raise BenchError(f"{EXTRACTED} is missing: run make extract")
+            files = [ROOT / "spice" / f"{cell}.spice" for cell in LEAVES if cell not in CORE_PARTS] + [EXTRACTED]
+        elif view == "schematic":
+            files = [ROOT / "spice" / f"{cell}.spice" for cell in LEAVES]
+        else:
+            raise BenchError(f"unknown view {view}")
+        cells = "\n".join(path.read_text() for path in files)
         (folder / "cells.spice").write_text(cells)
         env = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{temp:g}",
@@ -121,7 +136,7 @@ class Copy:
         self.tag, self.code, self.start, self.closure, self.cal = str(tag), code, start, closure, cal
         self.ring5_ff, self.ring3_ff = extra_ff
 
-    def lines(self):
+    def lines(self, flat=False):
         t = self.tag
         trims = " ".join("logic_hi" if bit else "logic_lo" for bit in trim.pins(self.code))
         closure = "0" if self.closure is None else f"pwl(0 0 {self.closure:.6g} 0 {self.closure + 50e-12:.6g} {{vdd}})"
@@ -138,31 +153,39 @@ class Copy:
             f"Xload_p{t} load_p{t} outp{t} vdrv 0 sg13g2_buf_1",
             f"Xload_n{t} load_n{t} outn{t} vdrv 0 sg13g2_buf_1",
         ]
-        lines += detune(self.ring5_ff, self.ring3_ff, t)
+        lines += detune(self.ring5_ff, self.ring3_ff, t, flat)
         return lines
 
 
-def copies_deck(copies, stop, name, vectors, step=None):
-    """Every copy with its own bias; logic levels through 1 kOhm.
+def copies_deck(copies, stop, name, vectors, step=None, flat=False):
+    """The copies in one deck, every copy with its own bias; logic levels through 1 kOhm.
 
     Four cores on one bias stalled their ring3s together after the first edge, from the rings'
     combined kick on the bias lines, so no copy shares its bias.
     """
     lines = [supplies(), source("logic_hi", "dc {vdd}"), source("logic_lo", "dc 0")]
     for copy in copies:
-        lines += copy.lines()
+        lines += copy.lines(flat)
     lines.append(transient(step or LOCK_STEP, stop, name, vectors))
     return "\n".join(lines)
 
 
 def copies_run(corner, name, copies, stop, temp=None):
-    """Run the copies together; returns the Settle result of each, or None where ring5 did not lock."""
-    vectors = [v for copy in copies for v in (f"v(outp{copy.tag})", f"v(div{copy.tag})")]
-    run(corner, name, copies_deck(copies, stop, name, vectors), temp)
-    t, v = waves(corner, name, vectors)
+    """Run each copy in a deck of its own, one after the other; the Settle result of each, or None
+    where ring5 did not lock, with the divider's state at the closure.
+
+    Single decks cost less than one deck of all: every copy's edges shorten the time step of all, so
+    nine copies in one deck took more than twice the CPU time of nine single decks (lock-range runs),
+    and four settle copies in one deck 11.8 minutes against 5.9 as four decks (tt, extracted core).
+    """
+    flat = extracted(corner)
     level = corner_mid(corner)
     results = []
     for copy in copies:
+        deck = f"{name}{copy.tag}"
+        vectors = [f"v(outp{copy.tag})", f"v(div{copy.tag})"]
+        run(corner, deck, copies_deck([copy], stop, deck, vectors, flat=flat), temp)
+        t, v = waves(corner, deck, vectors)
         ring = measure.edges(t, v[f"v(outp{copy.tag})"], level, "rise")
         reference = measure.edges(t, v[f"v(div{copy.tag})"], level, "rise")
         try:
@@ -222,7 +245,7 @@ def free_running(corner, name, code=0, temp=None, stop=80e-9, start=40e-9, extra
 def _free_running(corner, name, code, temp, stop, start, extra):
     vectors = ["v(outp0)", "v(div0)"]
     copy = Copy("0", code, 1e-9, cal=True, extra_ff=extra or (0.0, 0.0))
-    run(corner, name, copies_deck([copy], stop, name, vectors, STEP), temp)
+    run(corner, name, copies_deck([copy], stop, name, vectors, STEP, extracted(corner)), temp)
     t, v = waves(corner, name, vectors)
     f_osc = measure.frequency(t, v["v(outp0)"], corner_mid(corner), start, stop)
     f_ext = 2 * measure.frequency(t, v["v(div0)"], corner_mid(corner), start, stop)
@@ -257,13 +280,23 @@ RING5_RAMPS = ("xring5.ramp1", "xring5.ramp2", "xring5.ramp3", "xring5.ramp4", "
 RING3_RAMPS = ("xring3.ramp1", "xring3.ramp2", "xring3.ramp3")
 
 
-def detune(ring5_ff=0.0, ring3_ff=0.0, tag="0"):
+def extracted(corner):
+    """Whether the netlist holds the extracted core, which is flat: x1/n becomes x1_n."""
+    return bool(re.search(r"\bxring5_ramp1\b", corner.netlist.read_text()))
+
+
+def detune(ring5_ff=0.0, ring3_ff=0.0, tag="0", flat=False):
     """Bench-only capacitors on every ramp of one ring, which move f_osc - f_ext/2 for characterisation."""
     lines = []
+    if flat:
+        ring5 = [node.replace(".", "_") for node in RING5_RAMPS]
+        ring3 = [node.replace(".", "_") for node in RING3_RAMPS]
+    else:
+        ring5, ring3 = RING5_RAMPS, RING3_RAMPS
     if ring5_ff:
-        lines += [f"Cdetune5_{tag}_{k} xcore{tag}.{node} 0 {ring5_ff:g}f" for k, node in enumerate(RING5_RAMPS)]
+        lines += [f"Cdetune5_{tag}_{k} xcore{tag}.{node} 0 {ring5_ff:g}f" for k, node in enumerate(ring5)]
     if ring3_ff:
-        lines += [f"Cdetune3_{tag}_{k} xcore{tag}.{node} 0 {ring3_ff:g}f" for k, node in enumerate(RING3_RAMPS)]
+        lines += [f"Cdetune3_{tag}_{k} xcore{tag}.{node} 0 {ring3_ff:g}f" for k, node in enumerate(ring3)]
     return lines
 
 

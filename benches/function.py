@@ -7,7 +7,7 @@ from trng import measure
 
 HIGH = 100e-9
 STOP = 605e-9
-VECTORS = ["v(rnd)", "v(xtop.outp)", "v(xtop.div)", "v(xtop.sample_clk)", "i(vdd)"]
+VECTORS = ["v(rnd)", "v(xtop.outp)", "v(xtop.div)", "v(xtop.sample_clk)", "v(xtop.ready)", "i(vdd)"]
 
 
 def main():
@@ -37,8 +37,16 @@ def main():
     samples = measure.edges(t, v["v(xtop.sample_clk)"], level, "rise")
     rnd = v["v(rnd)"]
 
+    # READINESS
+    # The count of divided ring3 cycles that unblocks the closures; the port table gives this time.
+    ready = measure.edges(t, v["v(xtop.ready)"], level, "rise")
+    if ready.size:
+        print(f"ready at {ready[0] * 1e9:.1f} ns after en")
+    else:
+        print("ready never rose")
+
     # EACH CLOSURE
-    valid, margins, wake, bits = 0, [], None, set()
+    closed = []
     for index, closure in enumerate(closures):
         opening = closure + HIGH
         try:
@@ -51,6 +59,24 @@ def main():
         if taken.size == 0:
             print(f"closure {index + 1}: settled at {settled * 1e9:.1f} ns, no sample before the switch opens")
             continue
+        closed.append((index, settle, taken, opening))
+
+    # LOCK STATES
+    # With every closure settled, each must end in one of the two lock states, half a period apart:
+    # one that ends between them sat at the unstable point, drifting too slowly for the settle
+    # measure to see. With fewer, the row fails anyway and no axis can be fitted.
+    off = set()
+    if len(closed) == len(closures):
+        axis, distance = measure.lock_axis([settle.final_phase_deg for _, settle, _, _ in closed])
+        print(f"lock states {axis:.0f} and {axis + 180:.0f} deg")
+        off = {index for (index, _, _, _), d in zip(closed, distance) if d > measure.LOCK_TOLERANCE_DEG}
+
+    valid, margins, wake, bits = 0, [], None, set()
+    for index, settle, taken, opening in closed:
+        if index in off:
+            print(f"closure {index + 1}: ended at {settle.final_phase_deg:.0f} deg, between the lock states, "
+                  "not locked")
+            continue
         expected = int(measure.level_at(t, v["v(xtop.outp)"], taken[-1]) > level)
         read = int(measure.level_at(t, rnd, opening + 1e-9) > level)
         period = (div_rise[-1] - div_rise[0]) / (div_rise.size - 1)
@@ -59,8 +85,9 @@ def main():
         ok = read == expected
         valid += ok
         bits.add(read)
-        print(f"closure {index + 1}: settled {settle.seconds * 1e9:.1f} ns after closure, bit {read}, "
-              f"ring level at the last sample {expected}, margin {margin:.0f} deg, {'valid' if ok else 'INVALID'}")
+        print(f"closure {index + 1}: settled {settle.seconds * 1e9:.1f} ns after closure, final phase "
+              f"{settle.final_phase_deg:.0f} deg, bit {read}, ring level at the last sample {expected}, "
+              f"margin {margin:.0f} deg, {'valid' if ok else 'INVALID'}")
         if index == 0 and ok:
             retime = div_fall[div_fall > taken[0]]
             if retime.size:
@@ -69,6 +96,8 @@ def main():
                 wake = changes[0] if changes.size else retime[0]
 
     # FIGURES
+    if ready.size:
+        bench.figure("ready_ns", ready[0] * 1e9)
     bench.figure("valid_bits", valid)
     bench.figure("bit_values", len(bits))
     if wake is not None:

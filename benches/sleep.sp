@@ -1,10 +1,14 @@
 centrelock sleep current with the switch clock running
 
-.include ../spice/trng_ring5.spice
-.include ../spice/trng_ring3.spice
-.include ../spice/trng_core.spice
+* The top level from its schematic; its blocks come from the netlist that signoff hands the deck, the core
+* as extracted from its layout.
 .include ../spice/shil_trng.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SOLVER
+* On the extracted core at ff, 1.32 V, 85 C the default tolerance stopped at 29 ns with "timestep too
+* small" on en; 1e-4 runs through, as in the other decks.
+.option reltol=1e-4
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -32,8 +36,9 @@ Xload_div load_div div_clk vdrv 0 sg13g2_buf_1
 
 .control
 save i(vdd)
-* Only the first gate of sw_clk moves in sleep, so a coarse step is enough.
-tran 100p 2.15u
+* Only the first gate of sw_clk moves in sleep, so the step is left to the error control up to 1 ns; the
+* running part before en falls only has to leave the macro in the state a running closure leaves.
+tran 100p 2.15u 0 1n
 
 * FIVE SWITCH PERIODS, 1 US AFTER EN FALLS
 meas tran supply_current avg i(vdd) from=1.15u to=2.15u

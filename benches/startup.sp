@@ -1,8 +1,7 @@
 centrelock start-up from enable
 
-.include ../spice/trng_ring5.spice
-.include ../spice/trng_ring3.spice
-.include ../spice/trng_core.spice
+* The top level from its schematic; its blocks come from the netlist that signoff hands the deck, the core
+* as extracted from its layout.
 .include ../spice/shil_trng.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

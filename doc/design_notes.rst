@@ -357,3 +357,123 @@ CI run of 59614b3
   the 246 lock copies of the table above went to codes 0 and 1, where 48 would have served. Not
   changed in this change, because the committed table names the tool that made it; the next run
   of the table should take code 0's points from code 1's.
+
+Extracted view, single decks and the slow escape
+------------------------------------------------
+
+The figures here come from ``signoff sim signoff/trng.toml BENCH --corner C`` runs on the working
+tree of this change, one bench at one corner, with the drawn core extracted, and from scratch
+copies of their decks; the decks are not kept.
+
+- **Sign-off on the extracted core.** ``signoff/trng.toml`` now gives ``trng_core`` its layout
+  key and simulates it extracted (capacitance only), in place of its rings, stages, sync inverter
+  and gate, whose schematic ran 23% slower than the drawn core. The plain decks include only the top
+  level, and the project's characterisation (``make lock-range``, ``make tracking``, ``make
+  mismatch``) runs on the same extracted netlist (``make extract``).
+- **Stage wire loads counted twice.** The stage cell kept its own estimates on the ramp (0.8 fF)
+  and the output (1 fF) beside the rings' whole-net figures. Fix: the stage keeps only its inner
+  straps, at their extracted 2.1 and 3.4 fF. The schematic count at tt went from 179.05 to
+  195.86 MHz (f_ext 390.28 MHz, x +0.37%), against 233.54 MHz (x -0.22%) extracted. The rest of
+  the gap is not found: ``pre_layout=0`` on every own device moved the schematic by 0.02%, and the
+  unshared diffusion areas of the schematic remain untested.
+- **Multi-copy decks cost more than their copies.** The four-copy settle deck took 11.8 minutes
+  at tt, four single decks of the same copies 5.9 minutes, with the same settle times (36.3 and
+  36.2 ns), because every copy's edges shorten the time step of all. Every bench now runs each
+  copy in a deck of its own. The solver is not the limit: KLU and Sparse 1.3 took 70.0 and 71.0 s
+  for one 80 ns count deck, ``reltol=1e-3`` changed nothing at the 10 ps step, a 20 ps step cut
+  the count by 25% but moved x by 0.08% (2.4 counts), and a free step moved it by 0.24%.
+- **Windows in ring periods.** ``settle`` waits for the limit of ``settle_ns`` plus nine ring5
+  periods after its closure, and ``balance`` the same, so a slow corner gets as many judged edges
+  as a fast one.
+- **Readiness at ss.** With twelve count flops ``function`` printed ``ready`` at 101.3 ns (ss,
+  1.08 V, 85 C) and 111.5 ns (ss, 1.08 V, -20 C) after ``en``, so the first closure was blocked;
+  67.9 ns at tt and 46.9 ns at ff, 1.32 V, -20 C. With eight flops it rose at 82.9 ns at ss,
+  1.08 V, -20 C and closure 1 ran. At ff, -20 C eight flops should end near 36 ns (ring3 starts
+  about 12.9 ns after ``en`` there, and a divided cycle takes 2.84 ns), above the 30 ns wake case.
+- **Sleep deck stopped at ff, 85 C.** On the extracted core the sleep deck stopped at 29 ns with
+  "timestep too small" on ``en``. Fix: ``reltol=1e-4``, as the other decks have, which gave
+  42.60 nA; a 1 ns maximum step in place of 100 ps gave 42.59 nA in 431 s against 644 s.
+- **Slow escape (open).** Closures that start ring5 near the unstable point between the two lock
+  phases leave it slowly. At tt the balance runs (16 start phases, lock phases 86 and 264 deg
+  against the divider) left 334 deg through 338, 341, 345 ... 360 deg, about 3 deg an edge, and
+  took about 60 ns to lock, where a start 13 deg on the other side of the unstable point took
+  five edges. In ``function`` one closure of three at tt (start 149 deg), ss, 1.08 V, 85 C
+  (150 deg) and ss, 1.08 V, -20 C (147 deg) had not locked when the switch opened, and at ss,
+  -20 C the other two closures, which started at 334 and 330 deg, still drifted by 1 to 2 deg an
+  edge at the end of their 100 ns, which the lock measure (18 deg over the last eight edges, period
+  within 1%) accepts as settled. A likely cause, not yet tested: the square injected current changes
+  the ring's timing only while a ring3 edge falls inside the injected stage's ramp, so the phase
+  response is flat over a band either side of the unstable point. The cure would lie in the core
+  (injection into more than one ramp, or a longer ramp on the injected stage), together with a lock
+  measure that rejects a drift of a degree an edge; neither is made in this change, and the item
+  stands in ``signoff/pending`` as ``slow_escape``.
+- **Unstable point taken for a lock.** At ss, 1.08 V, -20 C start phase 1 of ``settle`` began at
+  172 deg and stayed between 172 and 168 deg for 17 edges, 0.2 deg an edge, half-way between the
+  lock states at 84 and 263 deg, and the settle measure reported it settled after 2.4 ns (the
+  bench printed 25.0 ns as the worst of four). A noiseless simulation can hold the ring at the
+  unstable point longer than any window. Fix: ``settle``, ``balance`` and ``function`` fit the two
+  lock states, half a period apart, to their final phases (``trng.measure.lock_axis``, on the
+  doubled angle) and count a start that ends more than 18 deg from both as not locked;
+  ``function`` does so when all three closures have settled, since fewer fail the row anyway.
+  The eight-phase points that set the edges of the lock table below were read again from their
+  waveforms: every phase of each ended within 18 deg of its point's lock axis.
+
+Lock table on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lock-range`` (``tools/lock_range.py``, tt, 1.2 V, 25 C, extracted core, 153 lock copies in
+8 rounds, 56 min with 4 jobs) rewrote ``trng/lock_range.csv``. Code 0's row now repeats code 1's,
+since they are one circuit, which saved the search of two edges. The takeover figures are those of
+the schematic stage and sync inverter (an operating point, which the extraction does not change):
+0.55 of the stage fall current at tt, 0.56 and 0.58 at the ss corners and 0.53 at ff, -20 C.
+
+========  ===========  ===========  ===========  ============
+code      low edge     high edge    half-width   escape (ns)
+========  ===========  ===========  ===========  ============
+0, 1      -3.68%       +3.40%       3.54%        37.3, 39.8
+2         -2.10%       +5.88%       3.99%        37.3, 45.0
+3         -1.25%       +6.85%       4.05%        41.6, 45.4
+4         -0.70%       +7.73%       4.21%        41.6, 45.6
+========  ===========  ===========  ===========  ============
+
+- Every half-width is now above the 3% that the plan asks, and every range overlaps the next.
+  The codes widen the range as well as shift it, because the high edge moves further than the
+  low edge.
+- The centre moves by 2.03%, 0.91% and 0.71% from code 1 to 2, 2 to 3 and 3 to 4, against 1 to
+  2% a code.
+- The union, -3.68% to +7.73%, covers the free-running point of the extracted core (-0.22% at tt)
+  plus 7.95% and minus 3.46%, against 6% each side. The count of every corner seen in this change
+  (x of -0.22% at tt, +1.28% at ss, 1.08 V and -1.14% at ff, 1.32 V, all at 25 C) lies inside
+  code 1's range. These misses stand as ``trim_ranges``.
+
+Balance on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/trng.toml balance`` at each corner, working tree of this change (window the
+limit of ``settle_ns`` plus nine periods), before the lock-axis check above was added:
+
+- tt: ``ones = 14``. Every run locked (run 7 in 61.9 ns, run 15 in 57.8 ns). The final phase
+  against the divider flips with the divider's state at the closing edge, so the lock branch
+  (phase state XOR divider state) is the same for 14 runs; only runs 0 and 8, whose closures fall
+  just after the divider changes, give the other branch.
+- ff, 1.32 V, -20 C: ``ones = 16``, the same pattern with no exception.
+- ss, 1.08 V, 85 C and -20 C: no figure; run 0 and run 3 did not lock within the window.
+
+So the lock branch is set by where the closure falls against the divider, as the second review
+found in C4: ring5 starts from rest at the closure, and the branch count measures the delay from
+the closing edge to ring5's start against the ring3 period, not a competition between the
+states. Balance near 8 of 16 would need the unstable point half-way between the divider's
+changes at every corner, which a fixed delay cannot give over process and supply. Not solved in
+this change; ``ones_of_16`` stays in ``signoff/pending``, and the question goes with the
+model's entropy figures (R1), which decide how much of each bit is noise.
+
+Trim on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/trng.toml trim --corner tt`` (20 mismatch samples, working tree of this
+change, new lock table): 19 of 20 lock. The counts' delta has a sigma of 51.1 counts of about
+2990, an x sigma of 1.71%, against the 1% budget. Sample 12 (delta -94, x = -3.21%) gets code 1,
+whose range reaches -3.68%, and does not lock in its one closure; sample 1 (x = -2.98%) locked in
+53.8 ns. Code 0 is code 1's circuit, so the plus-one rule leaves a part near code 1's low edge
+where it is. Sample 16 (x = +3.67%) got code 3 and locked. The trim bench judges one closure a
+sample, so it has no lock axis to check a final phase against.

@@ -163,9 +163,10 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
      - high
      - One output pair with a trim chain behind it (A6): every code moves the range up. The
        lock test runs eight start phases at each edge and prints the escape time and the
-       takeover current. Open (``trim_ranges``): code 4's range is 2.33% wide each side and
-       moves the high edge by 0.1%, and the union (-4.85% to +6.60%) misses the design
-       centre's -6% by 0.73%.
+       takeover current. On the extracted core every half-width is 3.54% or more. Open
+       (``trim_ranges``): the centre steps 2.03%, 0.91% and 0.71% a code, and the union
+       (-3.68% to +7.73%) misses the design centre's -6% by 2.54%. Open (``slow_escape``):
+       a start near the unstable point leaves it slowly.
      - ``make lock-range``, ``trim``, ``mismatch_lock``.
    * - F4
      - Sleep current 186 nA at ff, 1.32 V, 85 C, mostly the kit cells.
@@ -187,10 +188,13 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
      - A closure block counted in ring cycles blocks the 100 ns closure at the slow corner, and
        a count that powers up mid-way wraps.
      - high
-     - ``trng_ready``: twelve flops shift in a one on divided ring3 cycles, and a flop takes
+     - ``trng_ready``: eight flops shift in a one on divided ring3 cycles, and a flop takes
        the result on the rising edge of the switch clock, so a blocked closure stays blocked
-       for its whole high half. The flops stay in reset until the switched rail is up.
-     - Block benches ``trng_ready_tb`` and ``trng_ready_worst_tb``; ``function`` (wake).
+       for its whole high half. The flops stay in reset until the switched rail is up. Twelve
+       flops blocked the 100 ns closure at both ss corners on the extracted core (ready at
+       101.3 and 111.5 ns); eight set ready at 82.9 ns at ss, 1.08 V, -20 C.
+     - Block benches ``trng_ready_tb`` and ``trng_ready_worst_tb``; ``function`` prints
+       ``ready_ns`` and the wake time at every corner.
    * - V2
      - Equal leg currents do not remove the pull of the sync inverter.
      - high
@@ -210,14 +214,15 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
        +11 to +14% before trim.
      - medium
      - Parity inverters 3:1 (k5 = 1 + 2 k3) and an open gate on every ramp of both rings. The
-       centring capacitor was taken out with A6: x at tt is +0.42% on the back-annotated
-       schematic, inside the range of codes 0 and 1.
+       centring capacitor was taken out with A6: x at tt is -0.22% on the extracted core,
+       inside the range of codes 0 and 1.
      - ``make tracking`` (x at tt before trim).
    * - V5
      - Three rows alone pass the CI budget.
      - medium
-     - Lock runs at a 20 ps step (counts stay at 10 ps), several cores in one deck, closures
-       early. Open: see the CPU table of the README.
+     - Lock runs at a 20 ps step (counts stay at 10 ps), closures early, and every copy in a
+       deck of its own, which took half the CPU time of one deck of four. Open: see the CPU
+       table of the README.
      - CI timing.
    * - A1
      - Four cores sharing one bias in a bench deck stalled their ring3s together after the
@@ -226,15 +231,15 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
      - Every copy in a multi-copy deck has its own ``trng_bias``, started with its ring3 by the
        copy's own en, because a ring3 that starts before its bias takes its phase from the bias.
        ``balance`` therefore does not share one bias start among its sixteen runs, as the plan
-       asked. It runs them in two decks of eight instead.
+       asked. Each run is a deck of its own.
      - ``settle``, ``balance``, ``tools/lock_range.py``.
    * - A2
      - With restoring inverters large enough to bring ring5 to 400 MHz (attempt 2 and 3 of the
        stage), x spread to +3.4% (ss) and -4.8% (ff), ramps at ff stopped 100 to 160 mV short of
        the rails, and ring current rose by a third.
      - medium
-     - The first stage is kept. With the wire loads of the drawn core ring5 runs at 179 MHz at
-       tt, not near 400 MHz. Every bench takes its periods from the simulated rings. Open as a
+     - The first stage is kept. The extracted core runs ring5 at 234 MHz at tt, not near
+       400 MHz. Every bench takes its periods from the simulated rings. Open as a
        pending item.
      - ``startup`` (f_ext), ``balance`` (period).
    * - A3
@@ -268,9 +273,19 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
      - One source pair for every code (2.3/0.5 um PMOS, 2.1/1.2 um NMOS, 0.55 of the stage
        current at tt), and a chain of three minimum transmission gates, each joining one more
        0.3/0.55 um NMOS gate capacitor (about 2 fF) to the sync output while the injection is
-       closed. Each code slows the closed ring and moves the range up by 1.2 to 1.6% (codes 1
-       to 3). The codes shift but do not widen the range, since the current stays the same; this
-       departs from the specification's "shift as well as widen" and is recorded in
-       ``trim_ranges``. Codes 0 and 1 are the same circuit: the plus-one rule never runs a part
-       at code 0.
+       closed. Each code slows the closed ring and moves the range up. On the extracted core
+       the centre steps 2.03%, 0.91% and 0.71% (codes 1 to 4) and the half-width grows from
+       3.54% to 4.21%, since the high edge moves further than the low one; the steps under 1%
+       are recorded in ``trim_ranges``. Codes 0 and 1 are the same circuit: the plus-one rule
+       never runs a part at code 0, and the lock table repeats code 1's row for code 0.
      - ``make lock-range`` (table in the design notes), ``trim``, ``mismatch_lock``.
+   * - A7
+     - A closure that starts ring5 near the unstable point between the two lock phases leaves it
+       at 1 to 3 degrees an edge, so the ring has not settled when the switch opens: one closure
+       of three at tt and at both ss corners in ``function``, and run 7 of 16 of ``balance`` at
+       tt, took 60 ns or more on the extracted core.
+     - high
+     - Open (``slow_escape``): the phase response is likely flat either side of the unstable
+       point, since the injected current acts only while a ring3 edge falls in the injected
+       stage's ramp. To be cured in the core, with a lock measure that rejects a slow drift.
+     - ``function``, ``balance``, ``settle``.

@@ -39,9 +39,9 @@ XMtn tap in vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 XMtp tap in vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as the restoring inverter
 
 * WIRE LOADS
-Ccw_ramp ramp vss 0.8f $ switches, capacitor and inverter gate, about 5 um
-Ccw_sink sink vss 0.5f $ strap along the NMOS units
-Ccw_feed feed vss 0.8f $ strap along the PMOS units
-Ccw_out out vss 1f $ to the next stage, about 6 um
+* The ramp and the output carry no estimate here: the rings give each whole net its extracted figure.
+* The straps are inside the cell, so their extracted figures stand here.
+Ccw_sink sink vss 2.1f $ strap along the NMOS units, extracted
+Ccw_feed feed vss 3.4f $ strap along the PMOS units, extracted
 
 .ends trng_stage

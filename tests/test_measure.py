@@ -246,3 +246,35 @@ def test_margin_is_the_nearest_edge_on_either_side():
         measure.margin_deg([3.5], ring, 2.0)
     with pytest.raises(measure.MeasureError):
         measure.margin_deg([], ring, 2.0)
+
+
+# LOCK AXIS
+
+def test_lock_axis_two_states():
+    axis, distance = measure.lock_axis([84.0, 263.0, 86.0, 265.0])
+    assert axis == pytest.approx(84.5, abs=0.6)
+    assert max(distance) < 2.0
+
+
+def test_lock_axis_flags_the_unstable_point():
+    # the settle bench at ss, 1.08 V, -20 C: one start sat at 169 deg, between the states
+    axis, distance = measure.lock_axis([263.0, 169.0, 84.0, 84.0])
+    assert axis == pytest.approx(86.0, abs=2.0)
+    assert distance[1] > 60.0
+    assert max(distance[0], distance[2], distance[3]) < 5.0
+
+
+def test_lock_axis_wraps():
+    axis, distance = measure.lock_axis([179.0, 1.0, 359.0])
+    assert min(axis, 180.0 - axis) < 1.5
+    assert max(distance) < 1.5
+
+
+def test_lock_axis_needs_two():
+    with pytest.raises(ValueError):
+        measure.lock_axis([84.0])
+
+
+def test_lock_axis_even_spread():
+    with pytest.raises(MeasureError):
+        measure.lock_axis([0.0, 45.0, 90.0, 135.0])

@@ -139,7 +139,10 @@ def _distance_deg(a, b):
     return np.abs(np.mod(np.asarray(a) - b + 180.0, 360.0) - 180.0)
 
 
-def settle_time(ring_edges, ref_edges, closure, end, tolerance_deg=18.0, final_edges=8):
+LOCK_TOLERANCE_DEG = 18.0
+
+
+def settle_time(ring_edges, ref_edges, closure, end, tolerance_deg=LOCK_TOLERANCE_DEG, final_edges=8):
     if not closure < end:
         raise ValueError(f"closure must be before end, got {closure} and {end}")
     if final_edges < 2:
@@ -182,6 +185,28 @@ def settle_time(ring_edges, ref_edges, closure, end, tolerance_deg=18.0, final_e
     outside = np.flatnonzero(_distance_deg(phase, final) > tolerance_deg)
     settled = 0 if outside.size == 0 else int(outside[-1]) + 1
     return Settle(seconds=float(times[settled] - closure), final_phase_deg=final)
+
+
+def lock_axis(final_phases):
+    """The two lock phases, half a period apart, fitted to the final phases of several closures.
+
+    Each final phase counts on the doubled angle, where both lock states fall on one point. Returns
+    the lock phase in [0, 180) and each closure's distance in degrees from the nearer of the two.
+    A closure that ends far off both sat at the unstable point between them, where the ring can
+    drift so slowly that the settle measure takes it for locked.
+    """
+    values = np.asarray(final_phases, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("lock_axis needs two or more final phases")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("lock_axis needs finite phases")
+    doubled = np.deg2rad(2.0 * values)
+    length = math.hypot(np.sin(doubled).sum(), np.cos(doubled).sum())
+    if length < 1e-9 * values.size:
+        raise MeasureError("final phases spread evenly: no lock axis")
+    axis = float(np.mod(np.rad2deg(np.arctan2(np.sin(doubled).sum(), np.cos(doubled).sum())) / 2.0, 180.0))
+    distance = np.minimum(_distance_deg(values, axis), _distance_deg(values, axis + 180.0))
+    return axis, [float(d) for d in distance]
 
 
 def worst(values):

@@ -61,10 +61,6 @@ Xload_div load_div div_clk vdrv 0 sg13g2_buf_1
 .ic v(xtop.xready.xcount6.net5)={vdd} v(xtop.xready.xcount6.net1)=0 v(xtop.xready.xcount6.net2)=0 v(xtop.xready.xcount6.net4)={vdd} v(xtop.xready.xcount6.net6)=0
 .ic v(xtop.xready.xcount7.net5)={vdd} v(xtop.xready.xcount7.net1)=0 v(xtop.xready.xcount7.net2)=0 v(xtop.xready.xcount7.net4)={vdd} v(xtop.xready.xcount7.net6)=0
 .ic v(xtop.xready.xcount8.net5)={vdd} v(xtop.xready.xcount8.net1)=0 v(xtop.xready.xcount8.net2)=0 v(xtop.xready.xcount8.net4)={vdd} v(xtop.xready.xcount8.net6)=0
-.ic v(xtop.xready.xcount9.net5)={vdd} v(xtop.xready.xcount9.net1)=0 v(xtop.xready.xcount9.net2)=0 v(xtop.xready.xcount9.net4)={vdd} v(xtop.xready.xcount9.net6)=0
-.ic v(xtop.xready.xcount10.net5)={vdd} v(xtop.xready.xcount10.net1)=0 v(xtop.xready.xcount10.net2)=0 v(xtop.xready.xcount10.net4)={vdd} v(xtop.xready.xcount10.net6)=0
-.ic v(xtop.xready.xcount11.net5)={vdd} v(xtop.xready.xcount11.net1)=0 v(xtop.xready.xcount11.net2)=0 v(xtop.xready.xcount11.net4)={vdd} v(xtop.xready.xcount11.net6)=0
-.ic v(xtop.xready.xcount12.net5)={vdd} v(xtop.xready.xcount12.net1)=0 v(xtop.xready.xcount12.net2)=0 v(xtop.xready.xcount12.net4)={vdd} v(xtop.xready.xcount12.net6)=0
 .ic v(xtop.xready.xgo.net5)={vdd} v(xtop.xready.xgo.net1)=0 v(xtop.xready.xgo.net2)=0 v(xtop.xready.xgo.net4)={vdd} v(xtop.xready.xgo.net6)=0
 
 .control

@@ -8,9 +8,8 @@ twice its frequency (`ring3`) into one of two phases half a period apart. A Stro
 clocked by `ring3` divided by two reads which phase won. Both rings are built from one stage
 cell, a ramp node charged by identical starve units over a MIM capacitor and a restoring
 inverter, so their ratio follows the unit count over process, supply and temperature. Ring5
-runs at 179 MHz at tt on the schematic with the wire loads of the drawn core and at 234 MHz on the
-extracted core (count decks of the `settle` bench in the CI run of 59614b3), not the 400 MHz first
-planned (see the design notes).
+runs at 234 MHz at tt on the extracted core (count deck of the `settle` bench in the CI run of
+59614b3), not the 400 MHz first planned (see the design notes).
 
 ```
           en ──► bias ──vbn/vbp──┬───────────────┬────────────────┐
@@ -27,9 +26,11 @@ planned (see the design notes).
 ```
 
 The schematic is complete on transistors. The core (both rings, the sync inverter and the
-injection switch) is drawn by `layout/trng_core.py` (`make gds`) and judged extracted by
-`signoff/trng_core.toml`; the schematic's wire capacitors are taken from that extraction. The
-real-number model and the counter are not built, and what is open is listed in `signoff/pending`.
+injection switch) is drawn by `layout/trng_core.py` (`make gds`) and both configurations simulate
+it extracted: `signoff/trng.toml` the whole macro with the extracted core and the other blocks from
+their schematics, and `signoff/trng_core.toml` the core alone with its DRC and LVS. The
+schematic's wire capacitors are taken from that extraction. The real-number model and the counter
+are not built, and what is open is listed in `signoff/pending`.
 
 ![The drawn core: ring5 in the left stack, ring3 top right, the sync inverter's sources above the
 shield and its trim row over ring5's stage 5](doc/trng_core_layout.png)
@@ -87,12 +88,10 @@ The model, counter and flow rows are not built.
 | `rnd` | out | raw bit, read on the falling edge of `sw_clk` |
 | `osc_clk`, `div_clk` | out | `ring5` and `ring3`/2 for the counter, held low unless `cal` |
 
-A closure is blocked until the macro is ready: the bias and `ring3` run and a count of twelve
+A closure is blocked until the macro is ready: the bias and `ring3` run and a count of eight
 divided `ring3` cycles has ended. The plan asks for readiness at most 100 ns after `en` rises at
-every corner. The block benches gave 40 ns at tt and 84 ns at ss, 1.08 V, -20 C with the first-cut
-rings (schematic); on the present schematic, with ring3 at 216 MHz at that corner, the count alone
-takes about 111 ns, and the CI run of 59614b3 saw the first closure of `function` run no ring5
-edge at both ss corners (pending item `readiness_time`). Readiness is taken on the rising edge of `sw_clk`, so a closure
+every corner; the `function` bench prints the time as `ready_ns` at each corner (results below).
+Readiness is taken on the rising edge of `sw_clk`, so a closure
 that starts earlier stays blocked for its whole high half and the first bit comes from the next
 closure. `rnd` is valid on the falling edge of `sw_clk` after each closure that ran.
 
@@ -124,7 +123,7 @@ Production reads the counter in count mode at 25 C and turns the count into the 
 `python3 -m trng.trim --table trng/lock_range.csv --delta D --n-osc N`: the least code whose lock
 range holds the count, plus one leg where one remains. A count outside every range is rejected and
 the part fails test. `trng/lock_range.csv` is made by `make lock-range` (`tools/lock_range.py`,
-typical corner) and committed with its generator named in its first line.
+typical corner, extracted core) and committed with its generator named in its first line.
 
 ## Using it
 
@@ -136,7 +135,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - `make test` draws the core, runs the project's own rule checks on it, the unit tests, then
   `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on
   SIGNOFF FAIL or ERROR, and on any violation of the own rule checks.
-- `make gds` writes `build/gds/trng_core.gds` and the netlist that LVS compares it with.
+- `make gds` writes `build/gds/trng_core.gds` and the netlist that LVS compares it with, and
+  `make extract` the extracted core (`signoff extract`) that the characterisation below runs on.
 - `make` builds the gm/ID and stage delay tables (`tools/`) into `build/tables`.
 - `make lock-range` characterises the lock range of each code again and rewrites
   `trng/lock_range.csv`.
