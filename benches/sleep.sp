@@ -7,8 +7,11 @@ centrelock sleep current with the switch clock running
 
 * SOLVER
 * On the extracted core at ff, 1.32 V, 85 C the default tolerance stopped at 29 ns with "timestep too
-* small" on en; 1e-4 runs through, as in the other decks.
-.option reltol=1e-4
+* small" on en; 1e-4 runs through, as in the other decks. With the bias headers on the wrong polarity
+* of en (the planted fault) the core rail floats while en is high, and the deck stopped on en at tt and
+* ff even so; a 1 TOhm shunt on every node, as in the start-up deck, with tighter charge and current
+* tolerances runs through. The shunt adds about 0.06 nA at ss, 1.08 V, 85 C.
+.option reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

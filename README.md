@@ -39,41 +39,37 @@ The picture is written by `make plot` (`layout/plot.py`) from the drawn core.
 
 ## Results
 
-Figures from the CI run: `.ci/run` on a clean clone of commit 59614b3 with an empty HOME, which
-ran `signoff run signoff/trng.toml -j 8` and `signoff run signoff/trng_core.toml -j 8`; the first ended
-SIGNOFF OPEN and the second SIGNOFF PASS. A row not met stands in `signoff/pending`.
+Figures from the CI run: `.ci/run` on a clean clone of commit 13a7719 with an empty HOME, which
+ran `signoff run signoff/trng.toml -j 8` and `signoff run signoff/trng_core.toml -j 8`. A row not
+met stands in `signoff/pending`.
 
-Schematic view (`signoff/trng.toml`: every analog block as transistors, wire loads back-annotated
-from the extraction of the drawn core):
+Macro view (`signoff/trng.toml`): the drawn core extracted by Magic (capacitance only), the bias,
+sampler, header, readiness and control blocks from their schematics. signoff calls these rows "on
+the schematic", since not every block is extracted. Verdict: SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `settle_ns` | 60 ns max | 18.4 | not locked | not locked | 52.0 |
-| `wake_ns` | 200 ns max | 110.3 | no valid bit | no valid bit | 116.4 |
-| `function` (valid bits) | 3 min | 3 | 1 | 1 | 3 |
-| `function_typical` | 3 min | 3 | | | |
-| `active_power_uw` | 300 uW max | 175.4 | | | |
-| `startup_ns` | 100 ns max | 53.8 | 70.2 | 58.6 | 41.9 |
-| `sleep_current_na` (85 C) | 100 nA max | 4.8 | 0.42 | 0.42 | 42.8 |
-| `ones_of_16` | 6 to 10 | run 5 not locked | bench window | bench window | no value after 45 min |
-| `mismatch_lock` | every sample | 18 of 20 | | | |
+| `settle_ns` | 60 ns max | 36.3 | phase 0 of 4 not locked | phase 1 of 4 at the unstable point | 21.4 |
+| `wake_ns` | 200 ns max | 107.0 | 136.6 | 106.9 | 129.5 |
+| `function` (valid bits) | 3 min | 2 | 3 | 2 | 3 |
+| `function_typical` | 3 min | 2 | | | |
+| `active_power_uw` | 300 uW max | 206.3 | | | |
+| `startup_ns` | 100 ns max | 60.1 | 86.3 | 72.6 | 46.4 |
+| `sleep_current_na` (85 C) | 100 nA max | 5.5 | 0.92 | 0.92 | 42.4 |
+| `ones_of_16` | 6 to 10 | 14 | run 0 not locked | run 3 not locked | 16 |
+| `mismatch_lock` | every sample | 19 of 20 | | | |
 
-Extracted view (`signoff/trng_core.toml`: the drawn core extracted by Magic, bias and glue cells
-from the schematic):
+The `function` bench also printed the readiness time (`ready_ns`): 50.9 ns at tt, 74.8 at ss_hot,
+82.9 at ss_cold and 35.4 at ff_cold, and the sampling margin: 69.1, 56.8, 36.4 and 66.9 degrees.
 
-| Row | Limit | tt | ss_cold | ff_cold |
-|---|---|---|---|---|
-| `settle_ns` | 60 ns max | 36.2 | 25.0 | 18.5 |
+Core view (`signoff/trng_core.toml`: the drawn core extracted, bias and glue cells from the
+schematic): CIRESULT_CORE
 
-The drawn core is clean in DRC and LVS (6284.6 um2), and the planted faults (bias headers on the
-wrong polarity of `en`, shield crossings without their vias) were caught, by `sleep_current_na`
-and by LVS.
-
-At ss the schematic's closures do not lock within the benches' windows, while the extracted core
-settles in 25.0 ns at ss, 1.08 V, -20 C: the back-annotated schematic runs 23% slower than the
-drawn core (design notes, "Back-annotated wire loads"). At ss the readiness count also blocks the
-first closure of `function`, and the balance bench's window, fixed in ns, holds 7 ring edges where
-its measure needs 8. The sampling margin is 15.4 degrees at tt, against the 30 the plan asks for.
+What these show (design notes, "Extracted view, single decks and the slow escape"): a closure that
+starts ring5 near the unstable point between its two lock states leaves it slowly, at 1 to 3
+degrees an edge, so one closure of three at tt and at ss_cold has not settled when the switch
+opens, and at ss one settle start does not lock or sits at the unstable point. The balance count
+follows where the closure falls against the divider (design review C4), so it reads 14 and 16.
 The model, counter and flow rows are not built.
 
 ## Ports
