@@ -393,6 +393,15 @@ copies of their decks; the decks are not kept.
 - **Sleep deck stopped at ff, 85 C.** On the extracted core the sleep deck stopped at 29 ns with
   "timestep too small" on ``en``. Fix: ``reltol=1e-4``, as the other decks have, which gave
   42.60 nA; a 1 ns maximum step in place of 100 ps gave 42.59 nA in 431 s against 644 s.
+- **Planted fault not caught: the faulty deck stopped.** In the clean-clone CI run of 13a7719 the
+  planted bias-header fault (``tests/faults/bias_header_polarity.patch``) raised the sleep
+  current to 6543 nA at both ss corners, but at tt and ff, 1.32 V the faulty deck stopped with
+  "timestep too small" on ``en`` at 128 and 75 ns, so signoff saw no value there and counted the
+  fault as not caught (SIGNOFF FAIL). With the fault the core rail floats while ``en`` is high.
+  A 1 TOhm shunt on every node, as in the start-up deck, ran ff through (9994 nA) but not tt;
+  adding ``chgtol=1e-16 abstol=1e-13`` ran tt through (8075 nA) and ss, 1.08 V, 85 C (6543 nA),
+  scratch copies of the CI decks. On the fault-free deck the shunt moves ss, 1.08 V, 85 C from
+  0.92 to 0.99 nA, and the tighter tolerances took 460 s there against 154 s.
 - **Slow escape (open).** Closures that start ring5 near the unstable point between the two lock
   phases leave it slowly. At tt the balance runs (16 start phases, lock phases 86 and 264 deg
   against the divider) left 334 deg through 338, 341, 345 ... 360 deg, about 3 deg an edge, and
@@ -477,3 +486,18 @@ whose range reaches -3.68%, and does not lock in its one closure; sample 1 (x = 
 53.8 ns. Code 0 is code 1's circuit, so the plus-one rule leaves a part near code 1's low edge
 where it is. Sample 16 (x = +3.67%) got code 3 and locked. The trim bench judges one closure a
 sample, so it has no lock axis to check a final phase against.
+
+CI runs of 13a7719 and 6f766b1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME. On 13a7719 it failed: the planted bias-header
+fault was not counted as caught, because the faulty sleep deck stopped at tt and ff (item
+"Planted fault not caught" above). On 6f766b1, which carries the sleep deck's fix, it was green:
+``signoff/trng.toml`` SIGNOFF OPEN with the fault caught (8075 to 9994 nA class figures were
+seen in the scratch runs; signoff reports the fault as passed), and ``signoff/trng_core.toml``
+SIGNOFF OPEN, where it was PASS before, because the lock-axis check now refuses the ss_cold start
+that sat at the unstable point. The row figures of both runs are the same but for the sleep
+current, which the node shunt raises by 0.07 nA at ss. 63.1 minutes of wall time and 373 CPU
+minutes; the README gives each figure and the CPU table. In both runs the clone sat outside the
+folder that holds the locked files, so signoff's ``lock`` check reported nothing to compare; the
+locked files were compared with ``rsync -n`` before the runs and agree.

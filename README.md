@@ -39,7 +39,7 @@ The picture is written by `make plot` (`layout/plot.py`) from the drawn core.
 
 ## Results
 
-Figures from the CI run: `.ci/run` on a clean clone of commit 13a7719 with an empty HOME, which
+Figures from the CI run: `.ci/run` on a clean clone of commit 6f766b1 with an empty HOME, which
 ran `signoff run signoff/trng.toml -j 8` and `signoff run signoff/trng_core.toml -j 8`. A row not
 met stands in `signoff/pending`.
 
@@ -55,7 +55,7 @@ the schematic", since not every block is extracted. Verdict: SIGNOFF OPEN.
 | `function_typical` | 3 min | 2 | | | |
 | `active_power_uw` | 300 uW max | 206.3 | | | |
 | `startup_ns` | 100 ns max | 60.1 | 86.3 | 72.6 | 46.4 |
-| `sleep_current_na` (85 C) | 100 nA max | 5.5 | 0.92 | 0.92 | 42.4 |
+| `sleep_current_na` (85 C) | 100 nA max | 5.7 | 0.99 | 0.99 | 42.9 |
 | `ones_of_16` | 6 to 10 | 14 | run 0 not locked | run 3 not locked | 16 |
 | `mismatch_lock` | every sample | 19 of 20 | | | |
 
@@ -63,7 +63,10 @@ The `function` bench also printed the readiness time (`ready_ns`): 50.9 ns at tt
 82.9 at ss_cold and 35.4 at ff_cold, and the sampling margin: 69.1, 56.8, 36.4 and 66.9 degrees.
 
 Core view (`signoff/trng_core.toml`: the drawn core extracted, bias and glue cells from the
-schematic): CIRESULT_CORE
+schematic): SIGNOFF OPEN. DRC clean, LVS match, 6284.6 um2, and the planted layout fault (shield
+crossings without their vias) caught by LVS. `settle_ns` reads 36.3 ns at tt and 21.4 ns at
+ff_cold; at ss_cold start phase 1 of 4 ends at the unstable point, 84 degrees from both lock
+states, and the bench gives no value.
 
 What these show (design notes, "Extracted view, single decks and the slow escape"): a closure that
 starts ring5 near the unstable point between its two lock states leaves it slowly, at 1 to 3
@@ -146,19 +149,22 @@ spacing rules on a drawn layout.
 
 ## CPU time
 
-Wall time of each run in the CI run of 59614b3 (from the first to the last file of its run folder),
-on 8 cores with 8 jobs, so each run shared a core with others. Each run is one ngspice thread.
+Wall time of each run in the CI run of 6f766b1 (from the first to the last file of its run folder),
+on 8 cores with 8 jobs, so each run shared a core with others. Each run is one ngspice thread, and
+every copy of a multi-copy bench is a deck of its own.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | All runs |
 |---|---|---|---|---|---|
-| `startup` | 351 s | 333 s | 261 s | 299 s | 20.7 min |
-| `settle` | 679 s | 522 s | 504 s | 1030 s | 45.6 min |
-| `function` | 997 s | 879 s | 858 s | 1462 s | 69.9 min |
-| `sleep` (85 C) | 391 s | 386 s | 389 s | 455 s | 27.0 min |
-| `balance` | 2471 s | 850 s | 836 s | no value after 2700 s | over 114 min |
-| `trim` (20 samples at tt) | 122 to 154 s a sample | | | | 44.6 min |
-| `settle`, extracted core | 866 s | | 625 s | 1415 s | 48.4 min |
+| `startup` | 312 s | 276 s | 288 s | 322 s | 20.0 min |
+| `settle` | 430 s | 475 s | 464 s | 639 s | 33.5 min |
+| `function` | 907 s | 811 s | 784 s | 1402 s | 65.1 min |
+| `sleep` (85 C) | 736 s | 506 s | 491 s | 947 s | 44.7 min |
+| `balance` | 1622 s | 1554 s | 1584 s | 2162 s | 115.4 min |
+| `trim` (20 samples at tt) | 160 to 191 s a sample | | | | 57.7 min |
+| planted fault (`sleep` again) | 162 s | 121 s | 121 s | 198 s | 10.0 min |
+| `settle`, core view | 463 s | | 512 s | 689 s | 27.7 min |
 
-The whole run took 89.7 minutes of wall time and 380 CPU minutes (user), against the budget of
-180 CPU minutes with no run over 25 minutes: `balance` and `function` are over, and the item stands
-as `ci_budget` in `signoff/pending`.
+The whole run took 63.1 minutes of wall time and 373 CPU minutes (user), against the budget of
+180 CPU minutes with no run over 25 minutes: `balance` and `function` are over 25 minutes at some
+corners, and the item stands as `ci_budget` in `signoff/pending`.
+
