@@ -493,8 +493,8 @@ CI runs of 13a7719 and 6f766b1
 ``.ci/run`` on a clean clone with an empty HOME. On 13a7719 it failed: the planted bias-header
 fault was not counted as caught, because the faulty sleep deck stopped at tt and ff (item
 "Planted fault not caught" above). On 6f766b1, which carries the sleep deck's fix, it was green:
-``signoff/trng.toml`` SIGNOFF OPEN with the fault caught (8075 to 9994 nA class figures were
-seen in the scratch runs; signoff reports the fault as passed), and ``signoff/trng_core.toml``
+``signoff/trng.toml`` SIGNOFF OPEN with the fault caught (signoff's ``faults`` check passed; the
+scratch runs above read 6543 to 9994 nA with the fault), and ``signoff/trng_core.toml``
 SIGNOFF OPEN, where it was PASS before, because the lock-axis check now refuses the ss_cold start
 that sat at the unstable point. The row figures of both runs are the same but for the sleep
 current, which the node shunt raises by 0.07 nA at ss. 63.1 minutes of wall time and 373 CPU
