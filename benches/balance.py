@@ -6,7 +6,6 @@ the divider, taken against the divider's state at the closing edge, so that runs
 complement each other by construction. Every run must lock.
 """
 
-import math
 import sys
 
 from benches import bench
@@ -15,19 +14,17 @@ from trng import measure
 RUNS = 16
 START = 1e-9
 CLOSURE = 45e-9
-# The window after the closure: the limit of settle_ns, as in the settle bench, and nine ring5 periods, the
-# eight edges that judge the lock and one to spare, so that a slow corner gets as many edges as a fast one.
-# With 40 ns in place of the limit, run 7 of 16 at tt, which started near the unstable point, was still
-# closing on its lock phase of 86 degrees at the end of its window (40, 56, 69, 78, 82, 84 degrees over
-# its last edges; design notes, "Slow escape").
-LIMIT = 60e-9
-JUDGED = 9
+# The window after the closure is the settle bench's (bench.lock_window). With 40 ns in place of the
+# limit, run 7 of 16 at tt, which started near the unstable point, was still closing on its lock phase
+# of 86 degrees at the end of its window (40, 56, 69, 78, 82, 84 degrees over its last edges; design
+# notes, "Slow escape").
 
 
 def branches(phases, dividers):
     """Split the final phases into the two lock states, which lie half a ring5 period apart."""
-    doubled = [math.radians(2 * p) for p in phases]
-    centre = math.degrees(math.atan2(sum(map(math.sin, doubled)), sum(map(math.cos, doubled)))) / 2
+    # The lock axis, taken between -90 and 90 deg as the branch centre
+    axis, _ = measure.lock_axis(phases)
+    centre = axis if axis <= 90 else axis - 180
     near = [int(abs((p - centre + 180) % 360 - 180) < 90) for p in phases]
     return [n ^ d for n, d in zip(near, dividers)], centre
 
@@ -41,7 +38,7 @@ def main():
 
     # SIXTEEN START DELAYS
     copies = [bench.Copy(k, code, START + k * period / RUNS, CLOSURE) for k in range(RUNS)]
-    results = bench.copies_run(corner, "balance", copies, CLOSURE + LIMIT + JUDGED * period)
+    results = bench.copies_run(corner, "balance", copies, CLOSURE + bench.lock_window(period))
     for k, (settle, _) in enumerate(results):
         if settle is None:
             print(f"run {k}: ring5 did not lock")
@@ -49,10 +46,9 @@ def main():
     phases = [settle.final_phase_deg for settle, _ in results]
     # A run that ends between the two lock states sat at the unstable point, drifting too slowly for
     # the settle measure to see, and is not locked.
-    _, distance = measure.lock_axis(phases)
-    off = [k for k, d in enumerate(distance) if d > measure.LOCK_TOLERANCE_DEG]
-    for k in off:
-        print(f"run {k}: ring5 ended {distance[k]:.0f} deg from both lock states, not locked")
+    _, off = measure.off_lock_states(phases)
+    for k, distance in off.items():
+        print(f"run {k}: ring5 ended {distance:.0f} deg from both lock states, not locked")
     if off:
         return 1
     bits, centre = branches(phases, [divider for _, divider in results])

@@ -269,6 +269,16 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+# The window after a closure that judges a lock: the limit of settle_ns and nine ring5 periods, the eight
+# edges that judge the lock and one to spare, so that a slow corner gets as many edges as a fast one.
+SETTLE_LIMIT = 60e-9
+JUDGED_PERIODS = 9
+
+
+def lock_window(ring5_period):
+    return SETTLE_LIMIT + JUDGED_PERIODS * ring5_period
+
+
 def lock_run(corner, name, code, start=1e-9, closure=45e-9, after=85e-9, temp=None):
     """One closure with the given code, on the same deck as the count; the Settle result or None."""
     copy = Copy("0", code, start, closure)

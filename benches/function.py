@@ -67,9 +67,9 @@ def main():
     # measure to see. With fewer, the row fails anyway and no axis can be fitted.
     off = set()
     if len(closed) == len(closures):
-        axis, distance = measure.lock_axis([settle.final_phase_deg for _, settle, _, _ in closed])
+        axis, far = measure.off_lock_states([settle.final_phase_deg for _, settle, _, _ in closed])
         print(f"lock states {axis:.0f} and {axis + 180:.0f} deg")
-        off = {index for (index, _, _, _), d in zip(closed, distance) if d > measure.LOCK_TOLERANCE_DEG}
+        off = {closed[k][0] for k in far}
 
     valid, margins, wake, bits = 0, [], None, set()
     for index, settle, taken, opening in closed:

@@ -7,8 +7,6 @@ from trng import measure
 
 START = 1e-9
 CLOSURE = 45e-9
-LIMIT = 60e-9       # settle_ns of the specification
-JUDGED = 9          # ring5 periods after the limit: the eight edges that judge the lock, and one to spare
 
 
 def main():
@@ -17,9 +15,7 @@ def main():
     _, f_ext = bench.free_running(corner, "free")
     period = 1 / f_ext
     bench.figure("f_ext_mhz", f_ext / 1e6)
-    # The window holds a settle time up to the limit and the edges that judge it, in ring5 periods, so
-    # a slow corner gets as many edges as a fast one.
-    after = LIMIT + JUDGED * 2 * period
+    after = bench.lock_window(2 * period)
 
     # FOUR START PHASES
     copies = [bench.Copy(k, code, START + k * period / 4, CLOSURE) for k in range(4)]
@@ -35,11 +31,10 @@ def main():
     # LOCK STATES
     # Every start must end in one of the two lock states, half a period apart. A start that ends
     # between them sat at the unstable point, drifting too slowly for the settle measure to see.
-    axis, distance = measure.lock_axis(finals)
-    off = [k for k, d in enumerate(distance) if d > measure.LOCK_TOLERANCE_DEG]
+    axis, off = measure.off_lock_states(finals)
     print(f"lock states {axis:.0f} and {axis + 180:.0f} deg")
-    for k in off:
-        print(f"start phase {k}/4: ended {distance[k]:.0f} deg from both lock states, not locked")
+    for k, distance in off.items():
+        print(f"start phase {k}/4: ended {distance:.0f} deg from both lock states, not locked")
     if off:
         return 1
     bench.figure("settle_ns", measure.worst(times) * 1e9)

@@ -278,3 +278,9 @@ def test_lock_axis_needs_two():
 def test_lock_axis_even_spread():
     with pytest.raises(MeasureError):
         measure.lock_axis([0.0, 45.0, 90.0, 135.0])
+
+
+def test_off_lock_states_names_the_stray():
+    axis, off = measure.off_lock_states([263.0, 169.0, 84.0, 84.0])
+    assert list(off) == [1]
+    assert off[1] > 60.0

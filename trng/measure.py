@@ -209,6 +209,13 @@ def lock_axis(final_phases):
     return axis, [float(d) for d in distance]
 
 
+def off_lock_states(final_phases, tolerance_deg=LOCK_TOLERANCE_DEG):
+    """The lock axis of the final phases, and the distance of each one that ends more than the
+    tolerance from both lock states, by its index."""
+    axis, distance = lock_axis(final_phases)
+    return axis, {k: d for k, d in enumerate(distance) if d > tolerance_deg}
+
+
 def worst(values):
     values = list(values)
     if not values:
