@@ -4,17 +4,26 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
 TABLES := build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv build/tables/stage_delay.csv
+PACKAGES := numpy pytest klayout gdstk matplotlib
 
-.PHONY: all tables gds extract layout-rules plot sim test unit signoff lock-range tracking mismatch blocks clean
+.PHONY: all packages tables gds extract layout-rules plot sim test unit signoff lock-range escape tracking mismatch blocks clean
 
 all: tables
 
+# The Python packages that the project imports, installed once a clone
+packages: build/packages.stamp
+
+build/packages.stamp:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	mkdir -p build
+	touch $@
+
 tables: $(TABLES)
 
-build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv: tools/gmid_table.py
+build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv: tools/gmid_table.py | build/packages.stamp
 	$(PYTHON) -m tools.gmid_table --out build/tables
 
-build/tables/stage_delay.csv: tools/delay_table.py spice/trng_stage.spice
+build/tables/stage_delay.csv: tools/delay_table.py spice/trng_stage.spice | build/packages.stamp
 	$(PYTHON) -m tools.delay_table --out build/tables
 
 # DRAWN CORE
@@ -23,7 +32,7 @@ CORE_CELLS := trng_core trng_ring5 trng_ring3 trng_stage trng_syncinv trng_tgate
 
 gds: build/gds/trng_core.gds build/gds/trng_core.spice
 
-build/gds/trng_core.gds: layout/trng_core.py
+build/gds/trng_core.gds: layout/trng_core.py | build/packages.stamp
 	mkdir -p build/gds
 	$(PYTHON) layout/trng_core.py $@
 
@@ -46,13 +55,13 @@ plot: build/gds/trng_core.gds
 layout-rules: build/gds/trng_core.gds
 	$(PYTHON) -m tools.layout_rules $<
 
-# Typical-corner function bench, as signoff runs it
-sim:
+# Typical-corner function bench, as signoff runs it, on the drawn core
+sim: packages gds
 	signoff sim signoff/trng.toml function --corner tt
 
-test: tables gds layout-rules unit signoff
+test: packages tables gds layout-rules unit signoff
 
-unit:
+unit: packages
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. SIGNOFF FAIL and ERROR exit non-zero; OPEN lists what is pending.
@@ -70,6 +79,11 @@ signoff:
 # Lock range of each code at tt on the extracted core; rewrites the committed table
 lock-range: extract
 	$(PYTHON) -m tools.lock_range --out trng/lock_range.csv --work build/lock_range -j $(JOBS)
+
+# Phase response, settle over 32 start delays and escape from the basin boundary at codes 0 and 4, at each
+# sign-off corner on the extracted core; tables and pictures in build/escape
+escape: extract packages
+	$(PYTHON) -m tools.escape --work build/escape -j $(JOBS)
 
 # Free-running x over process, supply and temperature
 tracking: extract

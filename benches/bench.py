@@ -1,9 +1,12 @@
 """Deck assembly and ngspice runs for the command benches."""
 
+import concurrent.futures
+import copy as copying
 import os
 import pathlib
 import re
 import subprocess
+from dataclasses import dataclass
 
 from benches import kit
 from trng import count, measure, trim
@@ -170,6 +173,18 @@ def copies_deck(copies, stop, name, vectors, step=None, flat=False):
     return "\n".join(lines)
 
 
+@dataclass(frozen=True)
+class Closed:
+    """One copy's run: its outp and divider's rising edges, the Settle result or None where ring5 did
+    not lock, and the divider's state at the closure."""
+    copy: Copy
+    t: object
+    outp: object
+    divider_rise: object
+    settle: object
+    divider: int
+
+
 def copies_run(corner, name, copies, stop, temp=None):
     """Run each copy in a deck of its own, one after the other; the Settle result of each, or None
     where ring5 did not lock, with the divider's state at the closure.
@@ -178,23 +193,60 @@ def copies_run(corner, name, copies, stop, temp=None):
     nine copies in one deck took more than twice the CPU time of nine single decks (lock-range runs),
     and four settle copies in one deck 11.8 minutes against 5.9 as four decks (tt, extracted core).
     """
+    return [(closed.settle, closed.divider) for closed in _closures(corner, name, copies, stop, temp)]
+
+
+def closures(corner, name, copies, stop, temp=None, workers=1):
+    """As copies_run, with the state that the sampler reads from each: the level of outp at the
+    divider's rising edges once ring5 has locked, or None where it did not lock. With workers above
+    one, that many decks run at once, each in a run folder of its own.
+
+    Reads that disagree put a ring edge on a sampling edge, and stop the bench.
+    """
+    results = []
+    for closed in _closures(corner, name, copies, stop, temp, workers):
+        state = None
+        if closed.settle is not None:
+            locked = closed.copy.closure + closed.settle.seconds
+            reads = closed.divider_rise[(closed.divider_rise > locked) & (closed.divider_rise <= stop)]
+            try:
+                state = measure.state_at(closed.t, closed.outp, corner_mid(corner), reads)
+            except measure.MeasureError as error:
+                raise BenchError(f"copy {closed.copy.tag}, outp at the divider's rising edges once locked: "
+                                 f"{error}") from None
+        results.append((closed.settle, closed.divider, state))
+    return results
+
+
+def _closures(corner, name, copies, stop, temp, workers=1):
     flat = extracted(corner)
     level = corner_mid(corner)
-    results = []
-    for copy in copies:
+
+    def one(copy):
         deck = f"{name}{copy.tag}"
-        vectors = [f"v(outp{copy.tag})", f"v(div{copy.tag})"]
-        run(corner, deck, copies_deck([copy], stop, deck, vectors, flat=flat), temp)
-        t, v = waves(corner, deck, vectors)
-        ring = measure.edges(t, v[f"v(outp{copy.tag})"], level, "rise")
-        reference = measure.edges(t, v[f"v(div{copy.tag})"], level, "rise")
+        here = corner
+        if workers > 1:
+            here = copying.copy(corner)
+            here.dir = corner.dir / deck
+            here.dir.mkdir(parents=True, exist_ok=True)
+        outp, div = f"v(outp{copy.tag})", f"v(div{copy.tag})"
+        run(here, deck, copies_deck([copy], stop, deck, [outp, div], flat=flat), temp)
+        t, v = waves(here, deck, [outp, div])
+        ring = measure.edges(t, v[outp], level, "rise")
+        divider_rise = measure.edges(t, v[div], level, "rise")
         try:
-            settle = measure.settle_time(ring, reference, copy.closure, stop)
+            settle = measure.settle_time(ring, divider_rise, copy.closure, stop)
         except measure.NotLocked:
             settle = None
-        divider = int(measure.level_at(t, v[f"v(div{copy.tag})"], copy.closure) > level)
-        results.append((settle, divider))
-    return results
+        divider = int(measure.level_at(t, v[div], copy.closure) > level)
+        return Closed(copy, t, v[outp], divider_rise, settle, divider)
+
+    if workers == 1:
+        for copy in copies:
+            yield one(copy)
+        return
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        yield from pool.map(one, copies)
 
 
 def supplies():
@@ -279,10 +331,27 @@ def lock_window(ring5_period):
     return SETTLE_LIMIT + JUDGED_PERIODS * ring5_period
 
 
-def lock_run(corner, name, code, start=1e-9, closure=45e-9, after=85e-9, temp=None):
+# CLOSURE
+# The macro closes the injection only once it is ready, so each lock bench closes after the corner's start-up and
+# readiness, whichever is later, one locked ring5 period on for the latest balance start, with 10% on top. Start-up
+# is the startup bench's and readiness the ready flag's first rise in a top-level run without a closure, both on
+# the extracted core (design notes, "Lock benches after start-up"):
+#   tt 61.4 and 55.4 ns, ss_hot 86.8 and 82.0, ss_cold 71.1 and 90.8, ff_cold 47.6 and 38.3.
+# A corner not listed, such as a crossing, closes at the latest of them. At 45 ns, before the bias had settled at
+# three corners, x still moved by more than the 0.2% that a settled count asks.
+CLOSURES = {(1.2, 25.0): 75e-9, (1.08, 85.0): 105e-9, (1.08, -20.0): 110e-9, (1.32, -20.0): 56e-9}
+
+
+def closure(corner):
+    """When a lock bench closes the injection at this corner, in seconds after en."""
+    return CLOSURES.get((round(corner.vdd, 3), round(corner.temp, 1)), max(CLOSURES.values()))
+
+
+def lock_run(corner, name, code, start=1e-9, after=85e-9, temp=None):
     """One closure with the given code, on the same deck as the count; the Settle result or None."""
-    copy = Copy("0", code, start, closure)
-    (settle, _), = copies_run(corner, name, [copy], closure + after, temp)
+    at = closure(corner)
+    copy = Copy("0", code, start, at)
+    (settle, _), = copies_run(corner, name, [copy], at + after, temp)
     return settle
 
 

@@ -1,10 +1,13 @@
 """Function bench: the whole macro from enable, three closures, the bits read on the falling edges."""
 
+import math
 import sys
 
 from benches import bench
 from trng import measure
 
+FIRST = 100e-9
+SPACINGS = (200e-9, 400e-9)
 HIGH = 100e-9
 STOP = 605e-9
 VECTORS = ["v(rnd)", "v(xtop.outp)", "v(xtop.div)", "v(xtop.sample_clk)", "v(xtop.ready)", "i(vdd)"]
@@ -15,13 +18,22 @@ def main():
     code, _ = bench.production_code(corner, diagnose=True)
 
     # CLOSURE TIMES
-    # The two lock states lie half a ring5 period, one ring3 period, apart. The second closure comes
-    # one ring3 period late, so it starts ring5 in the other state's basin and both bit values reach
-    # rnd; a plain 200 ns spacing repeats the bit for about ten closures, and half a ring3 period
-    # flipped it at tt but not at ff, -20 C.
+    # The two lock states lie half a ring5 period, one ring3 period, apart, and the divider turns over
+    # each ring3 period. Closure 2 comes an odd and closure 3 an even number of ring3 periods after
+    # closure 1, counted on the free-running f_ext, at or before 200 and 400 ns so that the third closure
+    # and its bit end before STOP. Were ring3's period in this run the counted one, the odd spacing would
+    # restart ring5 at the same point of the injection with the divider turned over and read the other
+    # state. In the whole macro ring3 ran 1.6% faster than in the core's count deck at tt, which over 81
+    # periods moves the start by 1.3 periods (design notes), so the spacings give three different starts
+    # without fixing which bit each reads; bit_values shows whether both reached rnd. A plain 200 ns spacing repeated the bit for
+    # about ten closures.
     _, f_ext = bench.free_running(corner, "free")
-    closures = (100e-9, 300e-9 + 1 / f_ext, 500e-9)
-    print(f"f_ext {f_ext / 1e6:.1f} MHz, closures at " + ", ".join(f"{c * 1e9:.3f}" for c in closures) + " ns")
+    ring3 = 1 / f_ext
+    odd = 2 * math.floor((SPACINGS[0] / ring3 - 1) / 2) + 1
+    even = 2 * math.floor(SPACINGS[1] / ring3 / 2)
+    closures = (FIRST, FIRST + odd * ring3, FIRST + even * ring3)
+    print(f"f_ext {f_ext / 1e6:.1f} MHz, closures at " + ", ".join(f"{c * 1e9:.3f}" for c in closures)
+          + f" ns, {odd} and {even} ring3 periods after the first")
 
     body = "\n".join([bench.top_bench(code, closures=closures, high=HIGH),
                       bench.transient(bench.LOCK_STEP, STOP, "function", VECTORS)])

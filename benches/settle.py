@@ -6,7 +6,6 @@ from benches import bench
 from trng import measure
 
 START = 1e-9
-CLOSURE = 45e-9
 
 
 def main():
@@ -18,9 +17,11 @@ def main():
     after = bench.lock_window(2 * period)
 
     # FOUR START PHASES
-    copies = [bench.Copy(k, code, START + k * period / 4, CLOSURE) for k in range(4)]
+    closure = bench.closure(corner)
+    print(f"closure {closure * 1e9:g} ns after en")
+    copies = [bench.Copy(k, code, START + k * period / 4, closure) for k in range(4)]
     times, finals = [], []
-    for k, (settle, _) in enumerate(bench.copies_run(corner, "settle", copies, CLOSURE + after)):
+    for k, (settle, _) in enumerate(bench.copies_run(corner, "settle", copies, closure + after)):
         if settle is None:
             print(f"start phase {k}/4: not locked")
             return 1

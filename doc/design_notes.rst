@@ -501,3 +501,142 @@ current, which the node shunt raises by 0.07 nA at ss. 63.1 minutes of wall time
 minutes; the README gives each figure and the CPU table. In both runs the clone sat outside the
 folder that holds the locked files, so signoff's ``lock`` check reported nothing to compare; the
 locked files were compared with ``rsync -n`` before the runs and agree.
+
+Revision: the injection window, En0's leg and the lock benches after start-up
+------------------------------------------------------------------------------
+
+Slow escape cured
+~~~~~~~~~~~~~~~~~
+
+The phase response is the change of the ``ring5`` phase against the divider from one rising edge
+to the next, against that phase, modulo 180 degrees, with the injection closed. The runs below
+are scratch decks made with the project's copy deck (``benches.bench.copies_run``, one copy a
+deck) and binned by ``trng.measure.phase_response`` in 5 degree bins, the first edge after the
+closure left out; slopes are fitted over two bins either side of each point
+(``trng.measure.stability``). Each run is 12 start delays spanning one locked ``ring5`` period,
+at code 1, tt, 1.2 V, 25 C, on the schematic core, closure 45 ns after ``en`` and a 120 ns window.
+The decks are not kept.
+
+- **Cause.** In the landed core the unstable point has a slope of +0.04 degree an edge per
+  degree against -0.53 at the stable point (ratio 0.08), and a band from 125 to 170 degrees
+  drifts at 1 to 3 degrees an edge, which is the free-running detuning alone. A probe in series
+  with the gate (earlier scratch deck) showed a square current of 14 to 20 uA each way; the
+  injected ramp's fall and rise each pass the restoring inverter's threshold within about
+  0.2 ns, and lie about one ``ring3`` period apart (low time 2.1 ns against 2.55 ns). Sourcing
+  while the ramp falls delays the edge, and sinking while it rises delays the next one, so over a
+  wide band of phase the two effects cancel and the response is flat near zero.
+- **Attempt 1: a window between the ramp and the gate.** A minimum NMOS (gate ``edge_x1``) and
+  PMOS (gate ``edge5``) in parallel between the ramp and the gate, so that the injection acts
+  only while the ramp is high and falling. The band became -15 degrees an edge and the response's
+  positive side fell to +3; stable slope -0.24, unstable +0.46. The ring then saw the gate's load
+  only through the window, which the open ring does not reproduce.
+- **Attempt 2: window and a longer injected ramp.** One more MIM capacitor on the injected ramp,
+  with 0.6 of its area on ``ring3``'s third ramp so that x stays: 3 by 3 um slowed ``ring5`` by
+  11% and gave a ratio near 1, worst start 40 ns; 2 by 2 um slowed it by 5%, stable slope -0.49,
+  positive side +7.5, worst start 32 ns.
+- **Attempt 3: the longer ramp alone.** Without the window, 3 by 3 um: worst start 46.2 ns, a
+  band from 150 to 170 degrees at -5 to -7 degrees an edge, ratio about 0.5 (read from the bins,
+  too few edges near the unstable point for the fit); 2 by 2 um: one start took 72.5 ns.
+- **Fix: the window at the sources.** The two window switches stand in series between the sources
+  and the output pair (``XMwp`` and ``XMwn`` in ``trng_syncinv``), so the output floats on the
+  closed gate outside the window and follows the ramp, which is the load that the replica gives
+  the open ring. Without a capacitor: f_osc 195.00 MHz, response from -11.6 to +12.2 degrees an
+  edge, stable slope -0.52, least-drift slope +0.46 (ratio 0.88), worst start 37.9 ns. With the
+  2 by 2 um capacitor and 1.55 by 1.55 um on ``ring3``: f_osc 183.81 MHz (-5.7%), response from
+  -15.8 to +17.9 degrees an edge, worst start 32.8 ns; with 3 by 3 um, f_osc 171.44 MHz, ratio
+  1.90, worst start 40.3 ns. The 2 by 2 um capacitor is kept: the response's extremes set the
+  lock range's width, which code 0 needs at its smaller current (below), at 6% of the frequency
+  that the rings-at-speed work has to win back.
+- **Window wire on the ring.** Driven straight from ``edge5`` and ``edge_x1``, the window's
+  wires up to the sources above the shield put 3.7 and 2.2 fF more on those ring nodes. Fix: a
+  buffer of two inverters in ``ring5`` (``XMwa``, ``XMwb``), with one inverter's gate on ``edge5``,
+  which moved x on the extracted core at tt from -3.76% to -3.39%.
+- **The capacitors weigh more on the drawn core.** The schematic read x = -0.01% with the
+  capacitors at 2 by 2 and 1.55 by 1.55 um (-1.10% with the buffer), the extracted core -3.39%:
+  its ramps carry less capacitance than the schematic's (the schematic runs 13% slower, item
+  ``back_annotation``), so the same MIM capacitor slows the injected stage by a larger fraction
+  than its share on ``ring3`` makes up.
+- **Centring.** ``ring3``'s capacitor went to 2.05 by 2.05 um, which put x at +1.79% at tt (f_osc 210.01 MHz,
+  f_ext 412.51 MHz), +1.97% at ss, 1.08 V, 85 C, +2.42% at ss, 1.08 V, -20 C and +1.16% at ff,
+  1.32 V, -20 C (free-running counts on the extracted core, ``bench.free_running``), near the
+  middle of the codes' union below.
+- **On the extracted core.** The same scratch run of 12 start delays on the extracted core at tt,
+  code 1, x +1.79%: every start locked, the worst in 31.0 ns, stable slope -0.58, least-drift slope
+  +1.03 (the bins near the unstable point hold too few edges for a crossing; ratio 1.76). ``make
+  escape`` below measures it at every corner.
+
+En0's leg
+~~~~~~~~~
+
+En0 now switches a current leg into the sync inverter's sources (``XMlegp``, ``XMlegn`` behind
+``XMl0p``, ``XMl0n``), and En1 to En3 stay trim capacitors. Codes 1 to 4 inject the largest
+current within the 0.6 takeover limit at every corner, code 0 about 0.78 of it, so code 1's range
+is wider than code 0's on both sides and reaches at least as low, and the plus-one rule does not
+leave a part at code 0's low edge (design review W2). The takeover deck of
+``tools/lock_range.py`` (operating point, schematic stage and sync inverter, window held open)
+gave, as the larger of the up and down current over the ring5 stage's fall current: code 0 0.44
+at tt, 0.44 at ss, 1.08 V, 85 C, 0.46 at ss, 1.08 V, -20 C and 0.43 at ff, 1.32 V, -20 C; codes 1
+to 4 0.56, 0.55, 0.57 and 0.57. With the window switch in series, the first sizes (2.1 um of NMOS
+in all) gave 0.50 to 0.53, and the sources grew by 7% to the present 2.3 um.
+
+Lock benches after start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock benches (``settle``, ``balance``, ``trim``) closed at 45 ns after ``en``, before the
+bias had settled at three corners and before the macro's own readiness, which the macro never
+does (design review W5). They now close at a time a corner (``bench.CLOSURES``): the later of the
+start-up and the readiness, one locked ``ring5`` period on for the latest ``balance`` start, and
+10% on top. On this change's extracted core, ``signoff sim signoff/trng.toml startup --corner C``
+gave start-up at 61.4 ns (tt), 86.8 ns (ss, 1.08 V, 85 C), 71.1 ns (ss, 1.08 V, -20 C) and 47.6 ns
+(ff, 1.32 V, -20 C), and the ready flag of a top-level scratch run without a closure rose at 55.4,
+82.0, 90.8 and 38.3 ns, so the closures are 75, 105, 110 and 56 ns. A corner that the table does
+not hold closes at the latest. ``make lock-range`` closes at the tt figure, and ``make escape`` at
+each corner's. Readiness still ends before the bias has settled at tt, ss, 85 C and ff, which the
+benches now step over; the macro's own readiness is unchanged (W5 stays open).
+
+``function`` closes first at 100 ns, and then an odd and an even whole number of ``ring3``
+periods later, counted on the free-running ``f_ext``, at or before 200 and 400 ns after the first.
+Were ``ring3``'s period in the run the counted one, the odd spacing would restart ``ring5`` at the
+same point of the injection with the divider turned over and read the other state. At tt
+(``signoff sim signoff/trng.toml function --corner tt`` on this change's working tree, closures
+81 and 164 periods after the first) closure 2 read the same bit as closure 1 and closure 3 the
+other. ``ring3`` ran at 419.2 MHz in the whole macro (from the divider's edges) against the
+412.5 MHz of the core's count deck, 1.6% apart, which over 81 periods moves the start by 1.3
+periods. The spacings give three different starts,
+and ``bit_values`` (2 at tt) shows whether both values reached ``rnd``.
+
+Lock table with five codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lock-range`` (``tools/lock_range.py``, extracted core, tt, 1.2 V, 25 C, closure at 75 ns)
+rewrote ``trng/lock_range.csv`` with code 0 measured. 222 lock copies in all: 162 in six rounds
+with 4 jobs, then, after the run was stopped between rounds to take eight jobs, 60 more in one
+round (18 min with 8 jobs), the first 162 kept from the work folder. The search now replays kept
+points without asking a round for them (the first restart stopped with "edge search stalled").
+
+========  ===========  ===========  ===========  ============
+code      low edge     high edge    half-width   escape (ns)
+========  ===========  ===========  ===========  ============
+0         -2.48%       +5.65%       4.06%        41.0, 29.3
+1         -3.28%       +6.80%       5.04%        31.3, 44.4
+2         -1.70%       +8.13%       4.91%        36.2, 29.9
+3         -0.85%       +9.10%       4.98%        41.1, 30.2
+4         -0.30%       +9.60%       4.95%        45.9, 30.3
+========  ===========  ===========  ===========  ============
+
+- Every half-width is above 3%, code 1's range holds code 0's on both sides (En0's leg widens it
+  by 0.8% below and 1.2% above), and every range overlaps the next.
+- The centre steps 0.18% from code 0 to 1, then 1.46%, 0.91% and 0.53% from code 1 to 4: the
+  second and third trim capacitors, behind two and three minimum switches, move the range by
+  0.6 and 0.4 of the first, as on the last table (2.03, 0.91 and 0.71%). Steps of 1 to 2% need
+  the later capacitors larger or their switches wider.
+- The plus-one rule serves no part below code 0's low edge: a part between -3.28% and -2.48%
+  finds code 1 the least code and is given code 2, which starts at -1.70%. The generator holds
+  code 1's low edge to -2.48% for that reason, so the table serves -2.48% to +9.60%, 12.1% wide
+  and centred at +3.56%. The typical part at +1.79% sits 1.8% below that centre, and the design
+  centre minus 6% (-4.21%) lies 1.73% outside. Putting the part at the centre asks for about 1.8%
+  more x from ``ring3``'s capacitor, with the table made again. Both misses stand as
+  ``trim_ranges``; this is the second table against the step and centring budgets.
+- The escape times of the edges' eight phases reach 45.9 ns: near an edge the stable and unstable
+  points close on each other and a start near the unstable one crosses a slow stretch, which is
+  what moves each edge in by one resolution step when one phase of eight misses the 60 ns.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. They worked concrete cases by hand and reported faults that they could show. A second review
-of the plan added cases C1 to C4. Each row gives the failing case, its severity, the fix or the
+of the plan added cases C1 to C4, a review of the extracted core cases E1 to E9, and a review of the
+plan's revision after it cases W1 to W5. Each row gives the failing case, its severity, the fix or the
 reason for none, and the bench or test that covers it. "Open" means the fix is not built yet and
 the item stands in ``signoff/pending``.
 
@@ -289,3 +290,98 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
        point, since the injected current acts only while a ring3 edge falls in the injected
        stage's ramp. To be cured in the core, with a lock measure that rejects a slow drift.
      - ``function``, ``balance``, ``settle``.
+   * - E1
+     - The phase response is flat around the unstable point: at tt a start at 334 degrees drifts at
+       3.5 to 4 degrees an edge through the midpoint and settles after 62 ns; at ss, 1.08 V,
+       -20 C starts drift 0.1 to 0.5 degrees an edge and have not settled 150 ns after the closure.
+     - high
+     - The sync inverter's sources reach its output only through a window that ``ring5``'s
+       ``edge5`` opens while the injected ramp is high and falling, and the injected ramp carries
+       one more 2 by 2 um MIM capacitor (``ring3`` a matched one). On the schematic at tt the
+       least-drift slope rose from 0.08 to more than 0.8 of the stable slope (design notes, "Slow
+       escape cured", with the attempts). Supersedes A7.
+     - ``make escape`` (design notes, "Escape on the extracted core"); rows ``settle_ns``,
+       ``function``, ``function_typical``, ``ones_of_16``.
+   * - E2
+     - The rings run at 58% of their specified frequency: ``ring5`` at 233.5 MHz at tt on the
+       extracted core.
+     - high
+     - Open, carried by the rings-at-speed issue. The window's capacitor took a further 10% (210.0
+       MHz at tt on this change's extracted core).
+     - ``ring_frequency`` in ``signoff/pending``; ``settle`` prints ``f_ext_mhz``.
+   * - E3
+     - En0 drives no leg, so code 0 is code 1 and the plus-one rule leaves a part at code 1's low
+       edge (mismatch sample 12 did not lock).
+     - high
+     - En0 switches a current leg into the sources: codes 1 to 4 at 0.55 to 0.57 of the stage
+       current, code 0 at 0.43 to 0.46 (design notes, "En0's leg"). ``make lock-range`` measures
+       code 0.
+     - ``make lock-range``, ``tests/test_trim.py``, row ``mismatch_lock``.
+   * - E4
+     - The trim union is off centre: -3.68% to +7.73% around a typical part at -0.22%.
+     - medium
+     - ``ring3``'s capacitor puts the typical part at +1.79% on the extracted core at tt; the
+       union is in the design notes ("Lock table with five codes").
+     - ``make lock-range``; ``trim_ranges`` while a figure is missed.
+   * - E5
+     - The balance count of R5 measured the bit XOR the divider's state at the closing edge, a
+       boundary that no state of the macro has.
+     - high
+     - State 1 is the bit that the macro gives: ``outp`` at the divider's rising edges once
+       ``ring5`` has locked, as the sampler reads it. The lock branch is printed and gates
+       nothing; the bench prints how many pairs k and k + 8 read opposite states.
+     - row ``ones_of_16``.
+   * - E6
+     - ``function_typical``, met on the first cut, went back to pending at 2 bits.
+     - medium
+     - The row is out of ``signoff/pending`` and stays out.
+     - row ``function_typical``.
+   * - E7
+     - CI at twice its CPU budget, and a faster ring costs more.
+     - medium
+     - Open, carried by the rings-at-speed issue: the README's CPU table gives this change's run,
+       and ``ci_budget`` stands in ``signoff/pending``.
+     - The README's CPU table from the clean-clone run.
+   * - E8
+     - Mismatch is the restoring inverters' thresholds: sigma of x 1.71% over the 20 trim samples.
+     - medium
+     - Open, carried by the rings-at-speed issue, whose redrawn stage sizes those inverters.
+     - ``ring_mismatch`` in ``signoff/pending``; ``make mismatch``.
+   * - E9
+     - The layout script has grown a row generator with a track router.
+     - low
+     - Open, carried by the rings-at-speed issue: when the stage is redrawn the layout becomes
+       explicit geometry again. This change added the window, the leg and the buffer through
+       the same generator.
+     - Reading the script at the next review.
+   * - W1
+     - 360 to 440 MHz does not fit 300 uW at today's capacitance.
+     - high
+     - Open, carried by the rings-at-speed issue.
+     - Row ``active_power_uw`` and ``f_ext_mhz``.
+   * - W2
+     - A distinct code 0 whose leg only moved the range would leave a part that locks at code 0
+       alone, given code 1, unlocked.
+     - high
+     - En0's leg is current, which widens the range on both sides, and ``make lock-range``
+       measures code 0; the chooser's rule is unchanged.
+     - ``make lock-range``, ``tests/test_trim.py``, row ``mismatch_lock``.
+   * - W3
+     - A slope ratio of one half fails the settle budget and the model row.
+     - high
+     - The window (E1); ``make escape`` measures the ratio at every corner from the start
+       delays and fits the escape time from bisections at codes 0 and 4.
+     - ``make escape``; row ``model_settle_error_pct`` once the model is built.
+   * - W4
+     - CI cannot meet 60 minutes at 400 MHz.
+     - medium
+     - Open, carried by the rings-at-speed issue.
+     - The README's CPU table.
+   * - W5
+     - Readiness ends before the bias has settled, so closures ran before it.
+     - medium
+     - The lock benches close at the later of start-up and readiness a corner (design notes,
+       "Lock benches after start-up"). The macro's readiness is unchanged and still ends first
+       at tt, ss, 85 C and ff; open, carried by the rings-at-speed issue, which changes the
+       ring3 rate that the count runs on.
+     - ``startup`` and the readiness that ``function`` prints (README).

@@ -37,8 +37,16 @@ SIZES = {
     "enable_p": ("p", 0.3, 0.13, 1),
     "out_switch_n": ("n", 0.15, 0.13, 1),
     "out_switch_p": ("p", 0.3, 0.13, 1),
-    "source_n": ("n", 2.1, 1.2, 2),
-    "source_p": ("p", 2.3, 0.5, 2),
+    "wbuf_n": ("n", 0.3, 0.13, 1),
+    "wbuf_p": ("p", 0.6, 0.13, 1),
+    "window_n": ("n", 0.15, 0.13, 1),
+    "window_p": ("p", 0.3, 0.13, 1),
+    "source_n": ("n", 1.75, 1.2, 2),
+    "source_p": ("p", 1.9, 0.5, 2),
+    "leg_n": ("n", 0.55, 1.2, 1),
+    "leg_p": ("p", 0.6, 0.5, 1),
+    "leg_switch_n": ("n", 0.15, 0.13, 1),
+    "leg_switch_p": ("p", 0.3, 0.13, 1),
     "trim_switch_n": ("n", 0.15, 0.13, 1),
     "trim_switch_p": ("p", 0.3, 0.13, 1),
     "trim_cap": ("n", 0.3, 0.55, 1),  # gate on the trim node, the rest on vss
@@ -47,9 +55,8 @@ RAMP_CAP = (1.2, 1.2)  # w, l um
 
 # EXTRA RAMP CAPACITORS
 # (ring, stage): (w, l) um of one more cap_cmim on that stage's ramp, drawn left of its own capacitor. Keep it in
-# step with the schematic's ring files. None at present: the centring capacitor on ring5's stage 2 was taken out
-# once the trim codes moved the lock range up (design notes, "Centring after the trim chain").
-RAMP_EXTRA = {}
+# step with the schematic's ring files: the injected stage's longer ramp and ring3's matched share of it.
+RAMP_EXTRA = {("r5", 5): (2.0, 2.0), ("r3", 3): (2.05, 2.05)}
 
 # LAYERS
 ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
@@ -727,7 +734,8 @@ def dummy_gates(a):
 
 
 AUX = {
-    "r5_x1": [inverter("parity", "r5_edge5", "r5_edge_x1"), dummy_gates("r5_edge5")],
+    "r5_x1": [inverter("parity", "r5_edge5", "r5_edge_x1"), dummy_gates("r5_edge5"), inverter("wbuf", "r5_edge5", "win"),
+              inverter("wbuf", "win", "winb")],
     "r5_x2": [inverter("parity", "r5_edge_x1", "r5_edge_x2"), dummy_gates("r5_edge_x1")],
     "r5_drivers": [inverter("driver", "r5_tap3", "outp"), inverter("driver", "outp", "outn")],
     "r5_x3": [inverter("parity", "r5_edge_x2", "r5_edge_x3"), dummy_gates("r5_edge_x2")],
@@ -748,10 +756,19 @@ def aux_cell(name):
 
 # SYNC INVERTER
 
+SYNC_EXITS = {"downw": "left", "upw": "left", "win": "left", "winb": "left", "trim0": "left"}
+SYNC_TRACKS = 11
+
+
 def sync_cell():
-    """The source pair, above the shield; the output pair stands beside ring5's stage 5, inside it."""
-    columns = [([Part("source_n", "vss", "vbn", "down")], [Part("source_p", "vdd", "vbp", "up")])]
-    return row_cell("trng_sync", columns, {"vbn": 0, "vbp": TRACKS - 1}, {"up": "left", "down": "left"})
+    """The sources with the en0 leg and its enable inverter, and the injection window in series with them, above
+    the shield; the output pair stands beside ring5's stage 5, inside it."""
+    columns = [([Part("window_n", "downw", "win", "down")], [Part("window_p", "upw", "winb", "up")]),
+               ([Part("source_n", "down", "vbn", "vss")], [Part("source_p", "up", "vbp", "vdd")]),
+               ([Part("leg_switch_n", "down", "trim0", "legn")], [Part("leg_switch_p", "up", "en0b", "legp")]),
+               ([Part("leg_n", "legn", "vbn", "vss")], [Part("leg_p", "legp", "vbp", "vdd")]),
+               inverter("enable", "trim0", "en0b")]
+    return row_cell("trng_sync", columns, {"vbn": 0, "vbp": SYNC_TRACKS - 1}, SYNC_EXITS, track_count=SYNC_TRACKS)
 
 
 # TRIM ROW
@@ -1030,7 +1047,7 @@ def core():
                 exits.append((nets[net], index * ROW_PITCH + y, "left"))
     for index, name in AUX_LEFT.items():
         exits += [(net, index * ROW_PITCH + y, "right") for net, y in aux[name].exits.items()]
-    exits += [(net, sync_y + y, "right") for net, y in sync.exits.items() if net in ("up", "down")]
+    exits += [(net, sync_y + y, "right") for net, y in sync.exits.items() if net in SYNC_EXITS]
     pair_base = RING5_ROWS[5] * ROW_PITCH
     exits += [(net, pair_base + y, "left") for net, y in PAIR_EXITS.items()]
     joins = {net: shield_top + 0.5 + 0.5 * rank for rank, net in enumerate(BIAS)}
@@ -1101,10 +1118,6 @@ def core():
         square(top, VIA3, x, y, 0.095)
         box(top, METAL4, x - 0.1, y - 0.145, x + 0.1, port_top)
         top.add(gdstk.Label(SYNC_NETS[net], (snap(x), snap(port_top)), layer=METAL4[0], texttype=LABEL))
-    # trim0 reaches no device, so its port is a bare Metal4 stub left of the others.
-    x = trim_x + trim.ports["en3"][0] - COLUMN
-    box(top, METAL4, x - 0.1, port_top - 2.0, x + 0.1, port_top)
-    top.add(gdstk.Label(SYNC_NETS["en0"], (snap(x), snap(port_top)), layer=METAL4[0], texttype=LABEL))
 
     # BIAS AND SYNC ROW
     # Each stack takes vbn and vbp from columns left of it, joined above the shield. ring3's run on up to the sync
@@ -1161,7 +1174,7 @@ def core():
     return top
 
 
-PAIR_EXITS = {"ext": 0.3, "down": Y_N - 0.75, "up": HEIGHT - 0.3}  # heights of the pair's stubs in its row
+PAIR_EXITS = {"ext": 0.3, "downw": Y_N - 0.75, "upw": HEIGHT - 0.3}  # heights of the pair's stubs in its row
 
 
 def sync_pair(top, edge, base, a_y, height):
@@ -1192,8 +1205,8 @@ def sync_pair(top, edge, base, a_y, height):
     box(top, METAL3, x, base + PAIR_EXITS["ext"] - 0.1, x0 + 1.6, base + PAIR_EXITS["ext"] + 0.1)
 
     # down and up
-    for strip, y_pad, y_exit in ((n_strips[0], base + Y_N - 0.25, base + PAIR_EXITS["down"]),
-                                 (p_strips[0], base + y_p + 0.25, base + PAIR_EXITS["up"])):
+    for strip, y_pad, y_exit in ((n_strips[0], base + Y_N - 0.25, base + PAIR_EXITS["downw"]),
+                                 (p_strips[0], base + y_p + 0.25, base + PAIR_EXITS["upw"])):
         box(top, METAL1, strip - 0.125, y_pad - 0.185, strip + 0.125, y_pad + 0.185)
         square(top, VIA1, strip, y_pad, 0.095)
         # The riser and the exit enclose Via2 without pads: a full pad on up's would come within 0.21 um of the

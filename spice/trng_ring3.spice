@@ -30,13 +30,16 @@ XMcp clk tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * Back-annotated from the Magic extraction of the drawn core, second pass.
 Ccw_ramp1 ramp1 vss 4.3f
 Ccw_ramp2 ramp2 vss 4.3f
-Ccw_ramp3 ramp3 vss 4.3f
+Ccw_ramp3 ramp3 vss 4.7f
 Ccw_edge1 edge1 vss 4.2f
 Ccw_edge2 edge2 vss 4.2f
 Ccw_edge3 edge3 vss 4.9f $ also runs to the parity inverter
 Ccw_edge_x1 edge_x1 vss 5f
-Ccw_tap2 tap2 vss 0.5f
+Ccw_tap2 tap2 vss 1.3f
 Ccw_out out vss 2.2f $ with 2 fF on ext in the core, 4.2 fF extracted
-Ccw_clk clk vss 3f
+Ccw_clk clk vss 4.4f
 
+* MATCHED RAMP CAPACITOR
+* The share of ring5's injected-stage capacitor that keeps x where it was: one ring3 period is two of ring5.
+XCwide ramp3 vss cap_cmim w=2.05u l=2.05u $ centring: x near the middle of the trim codes' ranges on the extracted core
 .ends trng_ring3

@@ -1,4 +1,4 @@
-.subckt trng_ring5 vdd vss vbn vbp run inj outp outn
+.subckt trng_ring5 vdd vss vbn vbp run inj outp outn win winb
 
 * STAGES
 * vbn_add and vbp_add are tied off: ring5 carries ring3's sixth NMOS and PMOS units as dummies,
@@ -17,6 +17,15 @@ XMx2n edge_x2 edge_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 XMx2p edge_x2 edge_x1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as the restoring inverter
 XMx3n edge_x3 edge_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the restoring inverter
 XMx3p edge_x3 edge_x2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as the restoring inverter
+
+* WINDOW BUFFER
+* win and winb open the sync inverter's injection window while the injected ramp is high and falling. They run
+* up to the sources above the shield: driven straight from edge5 and edge_x1, that wire put 3.7 and 2.2 fF more
+* on them, 0.4% of x on the extracted core, so a buffer drives it, with one inverter's gate on edge5.
+XMwan win edge5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the restoring inverter: one tap's load on edge5
+XMwap win edge5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as the restoring inverter
+XMwbn winb win vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMwan, about 40 ps into the wire
+XMwbp winb win vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as XMwap
 
 * DUMMY SWITCH GATES
 * Edges that drive a parity inverter carry the gates of one stage's switches, so every edge node has the same load.
@@ -50,12 +59,16 @@ Ccw_edge1 edge1 vss 4.2f
 Ccw_edge2 edge2 vss 4.2f
 Ccw_edge3 edge3 vss 4.2f
 Ccw_edge4 edge4 vss 4.2f
-Ccw_edge5 edge5 vss 5.4f $ also runs to the parity inverters
-Ccw_edge_x1 edge_x1 vss 5.5f
-Ccw_edge_x2 edge_x2 vss 5f
+Ccw_edge5 edge5 vss 7.3f $ also runs to the parity inverters and the window buffer
+Ccw_edge_x1 edge_x1 vss 6.2f
+Ccw_edge_x2 edge_x2 vss 5.3f
 Ccw_edge_x3 edge_x3 vss 5.5f
-Ccw_tap3 tap3 vss 0.5f
-Ccw_outp outp vss 3.4f
-Ccw_outn outn vss 2.5f
+Ccw_tap3 tap3 vss 0.9f
+Ccw_outp outp vss 4f
+Ccw_outn outn vss 2.8f
 
+* RAMP CAPACITOR OF THE INJECTED STAGE
+* A slower injected ramp gives the windowed injection a longer window: the phase response's extremes rose from
+* 12 to 18 deg an edge at tt (design notes, "Slow escape cured"), at 6% of f_osc.
+XCwide inj vss cap_cmim w=2u l=2u $ about 6.5 fF on the ramp's 2.2 fF and its wire
 .ends trng_ring5

@@ -10,12 +10,8 @@ from benches import bench
 from trng import trim
 
 CODES = range(trim.CODES)
-# Code 0 is code 1's circuit, since en0 drives no leg of the sync inverter (no part runs at code 0, and the
-# plus-one rule needs code 0's range inside code 1's); its row repeats code 1's, which is run once.
-SAME = {0: 1}
-RUN = [code for code in CODES if code not in SAME]
 START = 1e-9
-CLOSURE = 40e-9
+CLOSURE = bench.CLOSURES[1.2, 25.0]  # the lock benches' closure at tt, after start-up and readiness
 AFTER = 90e-9                       # a settle time up to the 60 ns of settle_ns, and the eight edges that judge it
 PHASES = 8
 SEARCH_PHASES = (0,)                # of the PHASES start phases, those run while the edges are searched
@@ -236,7 +232,8 @@ def keep_plus_one(ranges):
 # TAKEOVER CURRENT
 
 def takeover_deck():
-    """Bias, one ring5 stage held mid-swing each way, and a sync inverter per code and direction into vdd/2.
+    """Bias, one ring5 stage held mid-swing each way, and a sync inverter per code and direction into vdd/2,
+    its injection window held open.
 
     Logic levels are on vdd, not on the header's rail: the op point needs no exact level on an enable."""
     lines = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0", "Xbias vdd 0 hi vbn vbp core trng_bias",
@@ -249,7 +246,7 @@ def takeover_deck():
         enables = " ".join("hi" if bit else "lo" for bit in trim.pins(code))
         for direction, drive in (("up", "lo"), ("down", "hi")):
             name = f"{direction}{code}"
-            lines += [f"Xsync_{name} core 0 vbn vbp {drive} out_{name} {enables} trng_syncinv",
+            lines += [f"Xsync_{name} core 0 vbn vbp {drive} out_{name} {enables} hi lo trng_syncinv",
                       f"V{name} out_{name} 0 {{vdd/2}}"]
             probes.append(f"i(v{name})")
     lines += [".control", "op", "print " + " ".join(probes), ".endc"]
@@ -292,16 +289,19 @@ def main():
         currents = list(pool.map(takeover, [(work, corner) for corner in TAKEOVER_CORNERS]))
         detune, counts = calibrate(pool, work)
         guess = guesses(args.guess or args.out) or {code: (detune.x0 - 0.05, detune.x0 + 0.02) for code in CODES}
-        edges = [Edge(code, side, guess[code][side > 0]) for code in RUN for side in (-1, 1)]
+        edges = [Edge(code, side, guess[code][side > 0]) for code in CODES for side in (-1, 1)]
         runner = Runner(pool, work, args.jobs, detune)
         while True:
             tests = tests_of(edges)
             if not tests:
                 break
-            if not runner.run(tests):
-                raise SystemExit("edge search stalled: every point asked for has run")
+            # Points kept from an earlier run in the work folder move the search on without a round
+            runner.run(tests)
+            before = [(edge.inside, edge.outside, edge.verified, len(edge.failed)) for edge in edges]
             for edge in edges:
                 edge.update(runner)
+            if before == [(edge.inside, edge.outside, edge.verified, len(edge.failed)) for edge in edges]:
+                raise SystemExit("edge search stalled: every point asked for has run")
 
     minutes = (time.time() - began) / 60
     command = "python3 -m tools.lock_range " + " ".join(sys.argv[1:])
@@ -325,10 +325,7 @@ def main():
         text = f", fails at {beyond:+.4f}" if beyond is not None else ""
         lines.append(f"# code {edge.code} {'low' if edge.side < 0 else 'high'} edge {x:+.4f}: {PHASES} of {PHASES} "
                      f"phases lock, escape {escape * 1e9:.1f} ns{text}")
-    measured = {code: tuple(edge.verified[0] for edge in edges if edge.code == code) for code in RUN}
-    for code, twin in SAME.items():
-        measured[code] = measured[twin]
-        lines.append(f"# code {code} is code {twin}'s circuit (en{code} drives no leg): its row repeats code {twin}'s")
+    measured = {code: tuple(edge.verified[0] for edge in edges if edge.code == code) for code in CODES}
     ranges, changes = keep_plus_one(measured)
     lines += changes
     lines.append("code,low,high")

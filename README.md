@@ -7,15 +7,17 @@ ring (`ring5`) is restarted at each rising edge of `sw_clk` and locked by a thre
 twice its frequency (`ring3`) into one of two phases half a period apart. A StrongARM sampler
 clocked by `ring3` divided by two reads which phase won. Both rings are built from one stage
 cell, a ramp node charged by identical starve units over a MIM capacitor and a restoring
-inverter, so their ratio follows the unit count over process, supply and temperature. Ring5
-runs at 234 MHz at tt on the extracted core (count deck of the `settle` bench in the CI run of
-59614b3), not the 400 MHz first planned (see the design notes).
+inverter, so their ratio follows the unit count over process, supply and temperature. The sync
+inverter injects only while `ring5`'s injected ramp is high and falling, so a closure leaves the
+unstable point between the two lock phases as fast as it settles on a stable one. Ring5 runs at
+210 MHz at tt on the extracted core (free-running count, design notes "Slow escape cured"), not
+the 400 MHz first planned (see the design notes).
 
 ```
           en ──► bias ──vbn/vbp──┬───────────────┬────────────────┐
                                  ▼               ▼                ▼
    en ───────────────────────► ring3 ──out──► sync inverter ──► TG ──► ring5 ◄── run
-                                 │            (base + trim0..3)    ▲      │
+                                 │            (window, trim0..3)   ▲      │
                                  │                            inj_on      ├──► StrongARM ─► SR ─► retime ─► rnd
                                  └─clk─► toggle flop ─ div ───────────────┴──────▲ (gated)          ▲ (other edge)
                                                       │
@@ -55,12 +57,13 @@ the schematic", since not every block is extracted. Verdict: SIGNOFF OPEN.
 | `function_typical` | 3 min | 2 | | | |
 | `active_power_uw` | 300 uW max | 206.3 | | | |
 | `startup_ns` | 100 ns max | 60.1 | 86.3 | 72.6 | 46.4 |
+| `ready_ns` (printed by `function`, not a row) | | 50.9 | 74.8 | 82.9 | 35.4 |
 | `sleep_current_na` (85 C) | 100 nA max | 5.7 | 0.99 | 0.99 | 42.9 |
 | `ones_of_16` | 6 to 10 | 14 | run 0 not locked | run 3 not locked | 16 |
 | `mismatch_lock` | every sample | 19 of 20 | | | |
 
-The `function` bench also printed the readiness time (`ready_ns`): 50.9 ns at tt, 74.8 at ss_hot,
-82.9 at ss_cold and 35.4 at ff_cold, and the sampling margin: 69.1, 56.8, 36.4 and 66.9 degrees.
+Readiness ends before the bias has settled at tt, ss_hot and ff_cold. The `function` bench also
+printed the sampling margin: 69.1, 56.8, 36.4 and 66.9 degrees.
 
 Core view (`signoff/trng_core.toml`: the drawn core extracted, bias and glue cells from the
 schematic): SIGNOFF OPEN. DRC clean, LVS match, 6284.6 um2, and the planted layout fault (shield
@@ -73,6 +76,9 @@ starts ring5 near the unstable point between its two lock states leaves it slowl
 degrees an edge, so one closure of three at tt and at ss_cold has not settled when the switch
 opens, and at ss one settle start does not lock or sits at the unstable point. The balance count
 follows where the closure falls against the divider (design review C4), so it reads 14 and 16.
+Since that run the lock benches close at 95 ns, after the start-up and readiness of every corner,
+`balance` counts the state as the sampler reads it, and `function` spaces its closures by whole
+`ring3` periods (design notes, "Lock benches after start-up").
 The model, counter and flow rows are not built.
 
 ## Ports
@@ -83,7 +89,7 @@ The model, counter and flow rows are not built.
 | `en` | in | 1 runs the macro, 0 is sleep |
 | `sw_clk` | in | 5 MHz switch clock. High closes the injection and runs `ring5` |
 | `cal` | in | count mode: injection held open, `ring5` free-running, `osc_clk` and `div_clk` driven |
-| `trim0`..`trim3` | in | thermometer code of the trim chain: `trim1` to `trim3` each join one more capacitor to the sync output while the injection is closed, moving the lock range up; `trim0` has no leg |
+| `trim0`..`trim3` | in | thermometer code: `trim0` adds a current leg to the sync inverter's sources, which widens the lock range; `trim1` to `trim3` each join one more capacitor to the sync output while the injection is closed, moving the lock range up |
 | `rnd` | out | raw bit, read on the falling edge of `sw_clk` |
 | `osc_clk`, `div_clk` | out | `ring5` and `ring3`/2 for the counter, held low unless `cal` |
 
@@ -100,9 +106,9 @@ closure. `rnd` is valid on the falling edge of `sw_clk` after each closure that 
 |---|---|---|
 | `trng_bias` | `spice/trng_bias.spice` | `vdd vss en vbn vbp vdd_core` |
 | `trng_stage` | `spice/trng_stage.spice` | `vdd vss vbn vbp vbn_add vbp_add run in ramp out tap` |
-| `trng_ring5` | `spice/trng_ring5.spice` | `vdd vss vbn vbp run inj outp outn` |
+| `trng_ring5` | `spice/trng_ring5.spice` | `vdd vss vbn vbp run inj outp outn win winb` |
 | `trng_ring3` | `spice/trng_ring3.spice` | `vdd vss vbn vbp en out clk` |
-| `trng_syncinv` | `spice/trng_syncinv.spice` | `vdd vss vbn vbp in out en0 en1 en2 en3` |
+| `trng_syncinv` | `spice/trng_syncinv.spice` | `vdd vss vbn vbp in out en0 en1 en2 en3 win winb` |
 | `trng_tgate` | `spice/trng_tgate.spice` | `vdd vss a b on onb` |
 | `trng_sampler` | `spice/trng_sampler.spice` | `vdd vss clk inp inn q qb` |
 | `trng_header` | `spice/trng_header.spice` | `vdd vss en vdd_switched reset_b run inj_on inj_onb sample_clk rnd osc_clk div_clk` |
@@ -130,9 +136,18 @@ The project needs `signoff`, the sign-off command installed on this kind of mach
 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-- `make sim` runs the function bench at the typical corner and prints its figures.
-- `make test` draws the core, runs the project's own rule checks on it, the unit tests, then
-  `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on
+On a fresh machine with those, two commands set up and run everything:
+
+```
+make sim     # the function bench at the typical corner, with its figures
+make test    # every check, as CI runs it
+```
+
+- `make sim` installs the Python packages that the project imports (`make packages`: numpy,
+  pytest, klayout and gdstk, with pip, once a clone), draws the core and writes the netlist that
+  LVS compares it with, then runs the function bench at the typical corner and prints its figures.
+- `make test` does the same set-up, runs the project's own rule checks on the core, the unit tests,
+  then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on
   SIGNOFF FAIL or ERROR, and on any violation of the own rule checks.
 - `make gds` writes `build/gds/trng_core.gds` and the netlist that LVS compares it with, and
   `make extract` the extracted core (`signoff extract`) that the characterisation below runs on.
@@ -143,9 +158,9 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
   `make mismatch` its sigma over 50 fixed-seed samples.
 - `make blocks` runs the block benches at tt.
 
-`.ci/run` installs the Python packages that the tests use (numpy, pytest, klayout, gdstk) and
-runs `make test`. `python3 -m tools.layout_rules GDS` measures the kit's LU.b and wide-line
-spacing rules on a drawn layout.
+`.ci/run` checks for the tools, installs the packages (`make packages`) and runs `make test`.
+`python3 -m tools.layout_rules GDS` measures the kit's LU.b and wide-line spacing rules on a drawn
+layout.
 
 ## CPU time
 
