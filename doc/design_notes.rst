@@ -640,3 +640,39 @@ code      low edge     high edge    half-width   escape (ns)
 - The escape times of the edges' eight phases reach 45.9 ns: near an edge the stable and unstable
   points close on each other and a start near the unstable one crosses a slow stretch, which is
   what moves each edge in by one resolution step when one phase of eight misses the 60 ns.
+
+Benches on the working tree before CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/trng.toml BENCH --corner C`` on the working tree of this change, the lock
+table above loaded; the CI run below repeats them.
+
+- ``settle``: 33.5 ns at tt, 47.7 ns at ss, 1.08 V, 85 C, 40.8 ns at ss, 1.08 V, -20 C and 28.8 ns
+  at ff, 1.32 V, -20 C, every start at a lock state.
+- ``function``: three valid bits at tt, ss, 1.08 V, -20 C and ff, 1.32 V, -20 C, ``bit_values`` 2,
+  2 and 1, sampling margin 66.7, 57.2 and 80.1 degrees; ``ready_ns`` 55.4, 90.8 and 38.3.
+- ``balance`` (the bit that the macro gives, sixteen start delays): 8 at tt, 9 at ss, 85 C, 7 at
+  ss, -20 C and 8 at ff, -20 C. Every run locked, the slowest in 33.5, 59.7, 56.8 and 28.8 ns.
+  Runs k and k + 8 read opposite states in 8, 7, 7 and 8 of 8 pairs: where they agree, run k
+  started within a sixteenth of a period of the boundary between the basins, and starting
+  ``ring3`` one period later moved it across. The lock branch (the state against the divider at
+  the closing edge), printed only, counted 8, 9, 9 and 8.
+- ``trim``: all 20 mismatch samples at tt got code 1 and locked, the slowest in 19.3 ns; the
+  count's delta had a sigma of 37.0 counts against about 2690 (x 1.38%), where the landed core
+  gave 51.1 of 2990 (1.71%).
+
+``make escape`` was started on this core with two jobs beside the lock table and stopped when the
+lock table took the machine; the runs it finished are kept in its work folder, and no figure of
+it is used here.
+
+CI run of 2453cb7
+~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME: ``signoff/trng.toml`` SIGNOFF OPEN (the open rows are the model's and
+the counter's) and ``signoff/trng_core.toml`` SIGNOFF PASS, 78.0 minutes of wall time. The row figures equal those
+of the single-bench runs above, as the seeds and netlists are the same; the README gives each and
+the time of every run. No CPU total was taken (the run had no ``time`` wrapper); the README's table
+gives each run's wall time instead. ``function`` at ff, 1.32 V, -20 C took 42.4 minutes, within
+its 50-minute time-out and over the 30 minutes a bench may take at one corner, because ``balance``
+ran four decks at once at every corner beside it and the machine's eight cores carried up to twenty
+runs; ``balance`` took 22 to 30 minutes a corner.

@@ -41,45 +41,44 @@ The picture is written by `make plot` (`layout/plot.py`) from the drawn core.
 
 ## Results
 
-Figures from the CI run: `.ci/run` on a clean clone of commit 6f766b1 with an empty HOME, which
+Figures from the CI run: `.ci/run` on a clean clone of commit 2453cb7 with an empty HOME, which
 ran `signoff run signoff/trng.toml -j 8` and `signoff run signoff/trng_core.toml -j 8`. A row not
 met stands in `signoff/pending`.
 
 Macro view (`signoff/trng.toml`): the drawn core extracted by Magic (capacitance only), the bias,
 sampler, header, readiness and control blocks from their schematics. signoff calls these rows "on
-the schematic", since not every block is extracted. Verdict: SIGNOFF OPEN.
+the schematic", since not every block is extracted. Verdict: SIGNOFF OPEN, the open rows being the model's and the counter's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `settle_ns` | 60 ns max | 36.3 | phase 0 of 4 not locked | phase 1 of 4 at the unstable point | 21.4 |
-| `wake_ns` | 200 ns max | 107.0 | 136.6 | 106.9 | 129.5 |
-| `function` (valid bits) | 3 min | 2 | 3 | 2 | 3 |
-| `function_typical` | 3 min | 2 | | | |
-| `active_power_uw` | 300 uW max | 206.3 | | | |
-| `startup_ns` | 100 ns max | 60.1 | 86.3 | 72.6 | 46.4 |
-| `ready_ns` (printed by `function`, not a row) | | 50.9 | 74.8 | 82.9 | 35.4 |
-| `sleep_current_na` (85 C) | 100 nA max | 5.7 | 0.99 | 0.99 | 42.9 |
-| `ones_of_16` | 6 to 10 | 14 | run 0 not locked | run 3 not locked | 16 |
-| `mismatch_lock` | every sample | 19 of 20 | | | |
+| `settle_ns` | 60 ns max | 33.5 | 47.7 | 40.8 | 28.8 |
+| `wake_ns` | 200 ns max | 114.3 | 129.7 | 126.4 | 115.6 |
+| `function` (valid bits) | 3 min | 3 | 3 | 3 | 3 |
+| `function_typical` | 3 min | 3 | | | |
+| `active_power_uw` | 300 uW max | 196.6 | | | |
+| `startup_ns` | 100 ns max | 61.4 | 86.8 | 71.1 | 47.6 |
+| `ready_ns` (printed by `function`, not a row) | | 55.4 | 82.0 | 90.8 | 38.3 |
+| `sleep_current_na` (85 C) | 100 nA max | 5.7 | 1.00 | 1.00 | 43.2 |
+| `ones_of_16` | 6 to 10 | 8 | 9 | 7 | 8 |
+| `mismatch_lock` | every sample | 20 of 20 | | | |
 
-Readiness ends before the bias has settled at tt, ss_hot and ff_cold. The `function` bench also
-printed the sampling margin: 69.1, 56.8, 36.4 and 66.9 degrees.
+The `function` bench also printed the sampling margin (66.7, 69.1, 57.2 and 80.1 degrees) and
+`bit_values` (2, 2, 2 and 1: at ff_cold the three closures read the same bit). In `balance` runs k
+and k + 8 read opposite states in 8, 7, 7 and 8 of 8 pairs; the `trim` samples all got code 1, and
+the count's delta had a sigma of 37.0 counts (x 1.38%).
 
 Core view (`signoff/trng_core.toml`: the drawn core extracted, bias and glue cells from the
-schematic): SIGNOFF OPEN. DRC clean, LVS match, 6284.6 um2, and the planted layout fault (shield
-crossings without their vias) caught by LVS. `settle_ns` reads 36.3 ns at tt and 21.4 ns at
-ff_cold; at ss_cold start phase 1 of 4 ends at the unstable point, 84 degrees from both lock
-states, and the bench gives no value.
+schematic): SIGNOFF PASS. DRC clean, LVS match, 6994.4 um2, the planted layout fault (shield
+crossings without their vias) caught by LVS, and `settle_ns` 33.5 ns at tt, 40.8 ns at ss_cold and 28.8 ns at ff_cold.
 
-What these show (design notes, "Extracted view, single decks and the slow escape"): a closure that
-starts ring5 near the unstable point between its two lock states leaves it slowly, at 1 to 3
-degrees an edge, so one closure of three at tt and at ss_cold has not settled when the switch
-opens, and at ss one settle start does not lock or sits at the unstable point. The balance count
-follows where the closure falls against the divider (design review C4), so it reads 14 and 16.
-Since that run the lock benches close at 95 ns, after the start-up and readiness of every corner,
-`balance` counts the state as the sampler reads it, and `function` spaces its closures by whole
-`ring3` periods (design notes, "Lock benches after start-up").
-The model, counter and flow rows are not built.
+What these show (design notes, "Revision: the injection window, En0's leg and the lock benches
+after start-up"): with the injection acting only while `ring5`'s injected ramp is high and
+falling, a closure near the unstable point between the two lock states leaves it in a few edges,
+and every lock row is met at every corner. The lock benches close after each corner's start-up
+and readiness, `balance` counts the bit as the sampler reads it, and `function` spaces its
+closures by whole `ring3` periods. The lock table's centre steps and centring
+(`trim_ranges`), the escape characterisation at every corner (`escape_run`) and the model,
+counter and flow rows are open.
 
 ## Ports
 
@@ -154,6 +153,8 @@ make test    # every check, as CI runs it
 - `make` builds the gm/ID and stage delay tables (`tools/`) into `build/tables`.
 - `make lock-range` characterises the lock range of each code again and rewrites
   `trng/lock_range.csv`.
+- `make escape` measures the phase response, the settle over 32 start delays and the escape from
+  the boundary between the lock states at codes 0 and 4, at every sign-off corner (`tools/escape.py`).
 - `make tracking` gives the free-running offset over process, supply and temperature, and
   `make mismatch` its sigma over 50 fixed-seed samples.
 - `make blocks` runs the block benches at tt.
@@ -164,22 +165,23 @@ layout.
 
 ## CPU time
 
-Wall time of each run in the CI run of 6f766b1 (from the first to the last file of its run folder),
-on 8 cores with 8 jobs, so each run shared a core with others. Each run is one ngspice thread, and
-every copy of a multi-copy bench is a deck of its own.
+Wall time of each run in the CI run of 2453cb7 (from the first to the last file of its run folder),
+on 8 cores with 8 jobs, so each run shared a core with others. Each run is one ngspice thread;
+every copy of a multi-copy bench is a deck of its own, and `balance` runs four of its decks at
+once, so up to twenty runs shared the eight cores while it ran.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | All runs |
 |---|---|---|---|---|---|
-| `startup` | 312 s | 276 s | 288 s | 322 s | 20.0 min |
-| `settle` | 430 s | 475 s | 464 s | 639 s | 33.5 min |
-| `function` | 907 s | 811 s | 784 s | 1402 s | 65.1 min |
-| `sleep` (85 C) | 736 s | 506 s | 491 s | 947 s | 44.7 min |
-| `balance` | 1622 s | 1554 s | 1584 s | 2162 s | 115.4 min |
-| `trim` (20 samples at tt) | 160 to 191 s a sample | | | | 57.7 min |
-| planted fault (`sleep` again) | 162 s | 121 s | 121 s | 198 s | 10.0 min |
-| `settle`, core view | 463 s | | 512 s | 689 s | 27.7 min |
+| `startup` | 315 s | 290 s | 288 s | 320 s | 20.2 min |
+| `settle` | 652 s | 790 s | 782 s | 844 s | 51.1 min |
+| `function` | 1481 s | 1197 s | 1015 s | 2544 s | 103.9 min |
+| `sleep` (85 C) | 735 s | 503 s | 474 s | 953 s | 44.4 min |
+| `balance` (four decks at once) | 1322 s | 1724 s | 1684 s | 1772 s | 108.4 min |
+| `trim` (20 samples at tt) | 206 to 592 s a sample | | | | 117.0 min |
+| planted fault (`sleep` again) | 183 s | 121 s | 124 s | 194 s | 10.4 min |
+| `settle`, core view | 503 s | | 600 s | 647 s | 29.2 min |
 
-The whole run took 63.1 minutes of wall time and 373 CPU minutes (user), against the budget of
-180 CPU minutes with no run over 25 minutes: `balance` and `function` are over 25 minutes at some
-corners, and the item stands as `ci_budget` in `signoff/pending`.
-
+The whole run took 78.0 minutes of wall time, 15 more than the landed run's 63 against the
+lock-escape issue's budget of 63. No CPU total was taken. `function` at ff_cold
+(42.4 minutes) is over the 30 minutes that a bench may take at one corner and within its
+50-minute time-out, and the item stands as `ci_budget` in `signoff/pending`.
