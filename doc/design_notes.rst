@@ -661,6 +661,12 @@ table above loaded; the CI run below repeats them.
   count's delta had a sigma of 37.0 counts against about 2690 (x 1.38%), where the landed core
   gave 51.1 of 2990 (1.71%).
 
+- **Balance over its time.** With the closures after start-up, sixteen ``balance`` decks one after
+  another would take about 37 minutes at ss. Fix: four decks at once, each in a run folder of its
+  own (``bench.closures(..., workers=4)``); two at once still took 28 minutes at ss, 1.08 V, -20 C
+  with ten runs on the eight cores (the working-tree run above), and four at once took 22 to 30
+  minutes a corner in the CI run below.
+
 ``make escape`` was started on this core with two jobs beside the lock table and stopped when the
 lock table took the machine; the runs it finished are kept in its work folder, and no figure of
 it is used here.
