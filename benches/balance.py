@@ -3,8 +3,10 @@
 The code is the production code, counted at 25 C with the corner's process and supply, and the
 closures run at the corner's own temperature. State 1 is the bit that the macro gives: outp high at
 the divider's rising edges once ring5 has locked, as the sampler reads it. Starting ring3 and its
-divider one ring3 period later repeats the injection and inverts the divider, so runs k and k + 8
-give opposite states and the count is 8 whenever every run locks and is read right.
+divider one ring3 period later repeats the injection with the divider inverted, so runs k and k + 8
+read opposite states unless run k starts so near the boundary between the two basins that the later
+start crosses it (7 of 8 pairs at both ss corners in the CI run of 2453cb7); the bench prints how many
+pairs do. Every run must lock.
 """
 
 import sys
