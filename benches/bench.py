@@ -337,8 +337,8 @@ def lock_window(ring5_period):
 # is the startup bench's and readiness the ready flag's first rise in a top-level run without a closure, both on
 # the extracted core (design notes, "Lock benches after start-up"):
 #   tt 61.4 and 55.4 ns, ss_hot 86.8 and 82.0, ss_cold 71.1 and 90.8, ff_cold 47.6 and 38.3.
-# A corner not listed, such as a crossing, closes at the latest of them. At 45 ns, before the bias had settled at
-# three corners, x still moved by more than the 0.2% that a settled count asks.
+# A corner not listed, such as a crossing, closes at the latest of them. The closure at 45 ns came before the bias
+# had settled at three corners (design review W5).
 CLOSURES = {(1.2, 25.0): 75e-9, (1.08, 85.0): 105e-9, (1.08, -20.0): 110e-9, (1.32, -20.0): 56e-9}
 
 

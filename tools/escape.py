@@ -9,6 +9,7 @@ import resource
 import statistics
 import sys
 import time
+import types
 
 import matplotlib
 
@@ -39,7 +40,7 @@ class EscapeError(RuntimeError):
 def closure_of(name):
     """The lock benches' closure at this corner, after its start-up and readiness (bench.closure)."""
     _, vdd, temp, _ = CORNERS[name]
-    return bench.CLOSURES[round(vdd, 3), round(float(temp), 1)]
+    return bench.closure(types.SimpleNamespace(vdd=vdd, temp=float(temp)))
 
 
 # RUNS
