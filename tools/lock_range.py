@@ -15,7 +15,7 @@ CLOSURE = bench.CLOSURES[1.2, 25.0]  # the lock benches' closure at tt, after st
 AFTER = 90e-9                       # a settle time up to the 60 ns of settle_ns, and the eight edges that judge it
 PHASES = 8
 SEARCH_PHASES = (0,)                # of the PHASES start phases, those run while the edges are searched
-RESOLUTION = 0.004                  # edges are bisected to this step of x
+RESOLUTION = 0.002                  # edges are bisected to this step of x
 STRIDE = 0.015                      # step outwards or inwards while an edge is not yet bracketed
 GUESS_MARGIN = 0.004                # first points each side of a guessed edge
 # Bench capacitors in fF on every ramp of ring5 (first) or ring3 (second): none, ring5 alone, ring3 alone.
