@@ -682,3 +682,139 @@ gives each run's wall time instead. ``function`` at ff, 1.32 V, -20 C took 42.4 
 its 50-minute time-out and over the 30 minutes a bench may take at one corner, because ``balance``
 ran four decks at once at every corner beside it and the machine's eight cores carried up to twenty
 runs; ``balance`` took 22 to 30 minutes a corner.
+
+Revision tried and withdrawn: trim legs side by side
+----------------------------------------------------
+
+The change below was built, drawn, tabled and run through CI on a clean clone (commit 53abfe2),
+where ``settle_ns`` failed at ss, 1.08 V, -20 C. It is withdrawn: the core, the lock table and
+``ring3``'s capacitor are again those of the injection-window revision above, and these notes keep
+the attempt, its figures and its failure.
+
+Trim legs side by side
+~~~~~~~~~~~~~~~~~~~~~~
+
+- **Cause of the shrinking steps.** In the chain each later capacitor charged through every switch
+  before it, and the minimum transmission gates (the PMOS alone conducts in the top part of a fall,
+  the NMOS alone in the bottom part of a rise) left the later nodes behind the ramp. A scratch deck
+  (not kept) drove the sync output with a 0.5 ns full-swing ramp each way at tt and integrated the
+  charge up to mid-swing: the chain took 2.70, 1.62 and 0.80 fF more a code (fall and rise
+  averaged), in the ratio 1 : 0.60 : 0.30 that the lock table showed (1.46, 0.91 and 0.53%). Wider
+  later switches and larger later capacitors (nine sizings tried in the same deck) brought the
+  third step to 0.58 of the first at best, since the first switch carries every later charge.
+- **Change.** Each of ``en1`` to ``en3`` joined its capacitor through a switch of its own from the
+  output; the same deck gave 2.44 fF a leg, equal. The cost is two
+  more switch pairs and a Metal2 bus on the output: the extracted ``sync`` node carries 4.76 fF of
+  wire against 3.73 fF, and 1.5 fF or so more than the replica that ``ring5`` sees open, a
+  fixed offset that the lock table measures with the rest. The trim row was drawn again
+  (``layout/trng_core.py``, ``trim_cell``): the legs kept their places, each leg's out column took
+  a Via1 to the bus between the rows, and each node bar ended at its capacitor's gate contact.
+  DRC, LVS and the project's own rules were clean.
+- **Equal legs did not give equal steps.** A scratch lock table (``tools.lock_range`` with two start
+  phases and 0.5% resolution, not kept) with three equal legs stepped 1.62, 1.16 and 0.52%, so the
+  centre moves less for each more capacitor on the closed ring, and not only through the chain's
+  lag. The third leg's capacitor was then made 0.3/1.2 um, 2.2 times the others.
+- **Centring by ``ring3``'s capacitor does not centre.** ``ring3``'s added capacitor went from
+  2.05 to 2.2 um a side, which moved the typical part from +1.79% to +3.01%. Code 0's high edge
+  moved with it from between +6.05 and +6.43% (scratch table) to between +7.01 and +7.20%, and at
+  start phase 0 its low edge from below -3.62% (locked) to above -2.66% (not locked), so the
+  ranges moved about 1% for the part's 1.2%. The lock in x depends on the shape of ``ring3``'s ramp as
+  well as on the detuning, and the bench's own detuning loads ``ring3`` for every point above the
+  free-running one. A centring knob must move x without moving the ranges; none is found yet.
+
+Escape at tt on the withdrawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m tools.escape --work build/escape --corners tt -j 3`` (the ``make escape`` command at
+one corner), run on the withdrawn core beside the lock table below, before that table was made: the
+count chose code 1 (delta 81 of n_osc 2675) from the scratch table then in ``trng/lock_range.csv``.
+52 lock runs, 117.7 CPU minutes, 51.0 minutes with three jobs.
+
+- 32 start delays over one locked ``ring5`` period (4.934 ns) at code 1: every start locked, to
+  states 82.1 and 262.1 degrees against the divider, the slowest in 38.8 ns (budget 60 ns).
+- The phase response of those 32 runs could not be fitted at the unstable point: the runs cross
+  it in a few edges, so two 5 degree bins within two bins of it held edges where the fit takes
+  three. The tool printed FAILED for it and exited 1, and drew no picture of it.
+- The tool now also draws the phase response of each bisected code's runs, whose starts lie near
+  the boundary. Run again at tt after the lock table below was made (the 52 lock runs kept from
+  the work folder by their stamps, the count run again for the new table, which still gave code
+  1), it drew the pictures of codes 0 and 4 in its work folder (not kept, as the core is
+  withdrawn); the code-1 fit failed as before. Both are smooth, near-sinusoidal curves; at code 4
+  the part sits near the low edge, and the stable and unstable points lie 78 degrees apart.
+
+- Code 0: boundary at 10.239 +- 0.044 degrees; from the bisection runs' edges the unstable slope is
+  +0.740 and the stable one -0.457 degree an edge per degree, a ratio of 1.62 (0.8 asked); escape
+  time constant 9.62 ns (settle = tau ln(1/distance) + 44.3 ns over 9 runs within 12 degrees) beside
+  a stable one of 6.52 ns.
+- Code 4: boundary at 23.159 +- 0.044 degrees; slopes +0.473 and -0.426, ratio 1.11; escape time
+  constant 8.92 ns (offset 64.5 ns, 10 runs, rms 15.0 ns; 11.0 and 11.2 ns on each side alone)
+  beside a stable 6.48 ns. A start 0.13 degree from the boundary settled in 70.6 ns.
+- Not run: ss, 1.08 V, 85 C; ss, 1.08 V, -20 C; ff, 1.32 V, -20 C (``escape_run`` stays open).
+
+Lock table with the legs side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lock-range`` on the withdrawn core (extracted, tt, 1.2 V, 25 C, closure at 75 ns), with the
+edges bisected to 0.2% of x (``tools/lock_range.py`` keeps that resolution for the next table). It ran seven rounds with six jobs (about 72 minutes, beside the
+escape run above), was stopped between rounds to take eight jobs, and finished in four more rounds
+(16 minutes, 229 outcomes kept from the work folder): 309 lock copies in all. The typical part's
+count gave x = +3.01%. The table was committed in 53abfe2 and is withdrawn with the core.
+
+========  ===========  ===========  ===========  ============
+code      low edge     high edge    half-width   escape (ns)
+========  ===========  ===========  ===========  ============
+0         -1.47%       +7.01%       4.24%        41.6, 39.6
+1         -2.22%       +7.84%       5.03%        36.8, 49.8
+2         -1.27%       +9.17%       5.22%        41.8, 35.1
+3         -0.43%       +10.26%      5.35%        41.8, 35.5
+4         +1.04%       +12.26%      5.61%        46.7, 41.4
+========  ===========  ===========  ===========  ============
+
+- Every half-width is above 3%, code 1's range holds code 0's on both sides, and every range
+  overlaps the next.
+- The centre steps 0.04% from code 0 to 1, then 1.14%, 0.97% and 1.73% from code 1 to 4, against
+  1.46, 0.91 and 0.53% with the chain: the longer third capacitor gives the largest step, and the
+  step from code 2 to 3 is 0.03% short of the 1% asked, within the table's 0.2% resolution.
+- The plus-one rule holds code 1's low edge to code 0's, so the table serves -1.47% to +12.26%,
+  13.7% wide and centred at +5.40%. The typical part at +3.01% sits 2.4% below that centre, and
+  the design centre minus 6% (-2.99%) lies 1.52% outside. Both misses stand as ``trim_ranges``;
+  this is the third table against the step and centring budgets (the first two are under "Trim on
+  the extracted core" and "Lock table with five codes"), and the third recorded attempt.
+- The low edges came in by 0.2% at a time through the search: at each trial point one start phase
+  of eight (phase 3, near the basin boundary) took more than the 90 ns judged, while the other
+  seven settled within 42 ns. Near an edge the stable and unstable points close on each other, and
+  a start near the unstable one crosses a slow stretch. At -2.48%, code 0's low edge on the last
+  table, six of eight phases locked; the edge came to -1.47%. The served range is set by that slow
+  stretch at the low edges, not by the trim steps.
+- The production count at 25 C gives code 1 at all four corners (x +3.03% at tt, +3.58% at ss and
+  +1.81% at ff from ``bench.production_code`` on the withdrawn core).
+
+CI run of 53abfe2 and the withdrawal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone of 53abfe2 with an empty HOME (``time`` around it): ``signoff run
+signoff/trng.toml`` ended SIGNOFF FAIL after 52.0 minutes of wall time and 346.9 CPU minutes, and
+``signoff/trng_core.toml`` was not reached. Two rows gave no value at ss, 1.08 V, -20 C:
+
+- ``settle_ns``: start phase 3 of 4 "not locked"; the others settled in 33.5, 17.9 and 2.3 ns.
+- ``ones_of_16``: run 6 of 16 "ring5 did not lock".
+
+Both runs started ``ring5`` at 207 degrees against the divider, on the unstable point: the phase
+read 207, 207, 207, 206, 204, 201, 194, 181, 161, 137, 111, 90, 81, 77, 74 and 73 degrees at its
+edges after the closure, so it left the point only about 40 ns after the closure, doubling its
+distance each edge, and settled about 120 ns after the closure, past the bench's window. The
+escape itself is the cured one (a doubling an edge, as at tt); what failed is that one of the
+fixed start delays fell within a fraction of a degree of the unstable point at this corner, where
+an edge takes 8.5 ns. On the landed core the same starts lay clear of it (40.8 ns, CI run of
+2453cb7). Every other figure of the run was met: ``settle_ns`` 19.7, 45.5 and 13.3 ns at tt,
+ss, 85 C and ff, -20 C; ``function`` 3 valid bits at every corner; ``ones_of_16`` 8, 9 and 8 at
+tt, ss, 85 C and ff; all 20 ``trim`` samples got code 1 and locked; ``active_power_uw`` 196.4 at
+tt.
+
+A row once met fails CI when missed, so the change is withdrawn; trying another change in its place
+would need a lock table (about 90 minutes) and CI (about 80) that this session could not hold.
+What the run shows for the next attempt: a start delay can sit on the unstable point at any
+corner, and the time to leave it grows with the ring period, so the slow corners (``ring5`` near
+117 MHz at ss, -20 C) are where a start near the point runs out of window; faster rings (the
+rings-at-speed issue) shorten each edge, and a steeper phase response at the unstable point
+shortens the doubling.

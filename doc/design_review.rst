@@ -300,8 +300,9 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
        one more 2 by 2 um MIM capacitor (``ring3`` a matched one). On the schematic at tt the
        least-drift slope rose from 0.08 to more than 0.8 of the stable slope (design notes, "Slow
        escape cured", with the attempts). Supersedes A7.
-     - ``make escape`` (design notes, "Escape on the extracted core"); rows ``settle_ns``,
-       ``function``, ``function_typical``, ``ones_of_16``.
+     - ``make escape`` (``escape_run`` while not run at every corner; a run at tt on the
+       withdrawn core gave slope ratios 1.62 at code 0 and 1.11 at code 4, design notes); rows
+       ``settle_ns``, ``function``, ``function_typical``, ``ones_of_16``.
    * - E2
      - The rings run at 58% of their specified frequency: ``ring5`` at 233.5 MHz at tt on the
        extracted core.
@@ -320,8 +321,13 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
    * - E4
      - The trim union is off centre: -3.68% to +7.73% around a typical part at -0.22%.
      - medium
-     - ``ring3``'s capacitor puts the typical part at +1.79% on the extracted core at tt; the
-       union is in the design notes ("Lock table with five codes").
+     - Open (``trim_ranges``, three tables recorded). ``ring3``'s capacitor puts the typical part
+       at +1.79% on the extracted core at tt; the union is in the design notes ("Lock table with
+       five codes"). A third attempt (trim legs side by side, ``ring3``'s capacitor 2.2 um)
+       stepped 1.14, 0.97 and 1.73% and missed the design centre minus 6% by 1.52%; it failed
+       ``settle_ns`` at ss, 1.08 V, -20 C in CI and is withdrawn (design notes, "Revision tried
+       and withdrawn: trim legs side by side"). ``ring3``'s capacitor moved the ranges about 1%
+       for the part's 1.2%, so it is no centring knob.
      - ``make lock-range``; ``trim_ranges`` while a figure is missed.
    * - E5
      - The balance count of R5 measured the bit XOR the divider's state at the closing edge, a

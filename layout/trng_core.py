@@ -50,14 +50,13 @@ SIZES = {
     "trim_switch_n": ("n", 0.15, 0.13, 1),
     "trim_switch_p": ("p", 0.3, 0.13, 1),
     "trim_cap": ("n", 0.3, 0.55, 1),  # gate on the trim node, the rest on vss
-    "trim_cap3": ("n", 0.3, 1.2, 1),  # leg 3's, longer
 }
 RAMP_CAP = (1.2, 1.2)  # w, l um
 
 # EXTRA RAMP CAPACITORS
 # (ring, stage): (w, l) um of one more cap_cmim on that stage's ramp, drawn left of its own capacitor. Keep it in
 # step with the schematic's ring files: the injected stage's longer ramp and ring3's matched share of it.
-RAMP_EXTRA = {("r5", 5): (2.0, 2.0), ("r3", 3): (2.2, 2.2)}
+RAMP_EXTRA = {("r5", 5): (2.0, 2.0), ("r3", 3): (2.05, 2.05)}
 
 # LAYERS
 ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
@@ -773,7 +772,7 @@ def sync_cell():
 
 
 # TRIM ROW
-# The legs' N and P rows stand either side of the well edge, 0.31 um off it, so that each trim node is one
+# The chain's N and P rows stand either side of the well edge, 0.31 um off it, so that each trim node is one
 # Metal1 bar in the gap between them with its capacitor's gate contact on it. Enables run on Metal3 tracks below
 # the N row and their complements above the P row, clear of the nodes. Heights are from the vss rail up; the core
 # draws the row flipped.
@@ -785,10 +784,8 @@ TRIM_BAR = 5.745  # bottom of the node bars, clear of the capacitors' vss strips
 TRIM_OUT = 15.26  # x of out's strips
 TRIM_INVERTERS = {3: 0.065, 1: 2.6, 2: 5.135}  # x of each enable inverter
 TRIM_TRACKS = {"en1": 4.4, "en2": 3.9, "en3": 3.4, "en3b": 6.98, "en2b": 7.39, "en1b": 7.8}
-TRIM_PORTS = {"en1": 10.79}  # a port column off its inverter, over the legs' track; the others stand on the gates
+TRIM_PORTS = {"en1": 10.79}  # a port column off its inverter, over the chain's track; the others stand on the gates
 ACTIV_SPACE = 0.21
-TRIM_OUT_BUS = 6.0  # y of out's Metal2 bus, between the N gates' risers (up to 5.18) and en3b's (down from 6.4)
-TRIM_LEG_SPACE = 0.4  # from a capacitor to the next leg's switches: out's column and pad clear the node's gate pad
 
 
 @dataclass
@@ -801,13 +798,12 @@ class Trim:
 
 
 def trim_cell():
-    """Enable inverters on the left, the trim legs on the right: from out at the right end, each leg's switch pair
-    and then its capacitor, leg 3 furthest from out. Every leg's switches take out on their right strips, from a
-    Metal2 bus between the rows that rises to out's landing."""
+    """Enable inverters on the left, the trim chain on the right: from out at the right end, each leg's switch pair
+    and then its capacitor, trim3 furthest from out."""
     cell = gdstk.Cell("trng_trim")
     height = HEIGHT
     width = TRIM_OUT + 0.65
-    switch_n, switch_p, cap = mos("trim_switch_n"), mos("trim_switch_p"), mos("trim_cap")  # leg 3 takes trim_cap3
+    switch_n, switch_p, cap = mos("trim_switch_n"), mos("trim_switch_p"), mos("trim_cap")
     points = {}  # net: x of each riser on its track
     gate_n_y, gate_p_y = TRIM_N - 0.35, TRIM_P + 0.68
     cap_y = TRIM_CAP + cap.height + 0.25
@@ -864,12 +860,10 @@ def trim_cell():
         box(cell, METAL1, out_p - 0.125, TRIM_P + 0.15 - 0.185, out_p + 0.125, TRIM_P + 0.15 + 0.185)
         riser(f"en{leg}b", out_p, TRIM_P + 0.15)
 
-    # TRIM LEGS
+    # TRIM CHAIN
     # The P switches' gate contacts stand 0.2 um left of their gates, which keeps en1b's riser off out's.
     right = TRIM_OUT  # x of the right strips of the leg being drawn
-    outs = []  # x of each leg's out column
     for leg in (1, 2, 3):
-        outs.append(right)
         x_n = right - switch_n.strips[1]
         x_p = right - switch_p.strips[1]
         place(switch_n, x_n, TRIM_N)
@@ -882,27 +876,22 @@ def trim_cell():
         riser(f"en{leg}b", (poly0 + poly1) / 2 - 0.2, gate_p_y)
         left = x_n + switch_n.strips[0], x_p + switch_p.strips[0]
         column(*left)
-        # out's column and its pad for the bus; leg 1's pad runs on up to out's landing, one piece with no notch
-        column(right, right)
-        pad_top = TRIM_P + 0.15 + 0.185 if leg == 1 else TRIM_OUT_BUS + 0.185
-        box(cell, METAL1, right - 0.125, TRIM_OUT_BUS - 0.185, right + 0.125, pad_top)
-        square(cell, VIA1, right, TRIM_OUT_BUS, 0.095)
         if leg == 1:
+            column(right, right)
+            box(cell, METAL1, right - 0.125, TRIM_P + 0.15 - 0.185, right + 0.125, TRIM_P + 0.15 + 0.185)
             square(cell, VIA1, right, TRIM_P + 0.15, 0.095)
-            box(cell, METAL2, right - 0.1, TRIM_OUT_BUS - 0.1, right + 0.1, TRIM_P + 0.15 + 0.145)
 
         # capacitor and node bar
-        cap = mos("trim_cap3" if leg == 3 else "trim_cap")
         x_cap = x_n - ACTIV_SPACE - cap.width
         place(cap, x_cap, TRIM_CAP)
         for strip in cap.strips:
             box(cell, METAL1, x_cap + strip - 0.08, 0.5, x_cap + strip + 0.08, TRIM_CAP + 0.1)
         cap_x = x_cap + (cap.poly[0] + cap.poly[1]) / 2
         gate(x_cap + cap.poly[0], x_cap + cap.poly[1], TRIM_CAP + cap.height, cap_x, cap_y)
-        # the node bar from the capacitor's gate contact to the switches' left strips, clear of the next leg's out
-        box(cell, METAL1, cap_x - 0.13, TRIM_BAR, max(left) + 0.08, TRIM_BAR + 0.16)
-        right = x_cap - TRIM_LEG_SPACE - (switch_n.width - switch_n.strips[1])
-    box(cell, METAL2, min(outs) - 0.145, TRIM_OUT_BUS - 0.1, max(outs) + 0.145, TRIM_OUT_BUS + 0.1)  # Via1 endcaps
+        right = x_cap - ACTIV_SPACE - (switch_n.width - switch_n.strips[1])
+        # trim3 has no switch beyond its capacitor; its node keeps the same Metal1 as the others all the same.
+        column(right, right)
+        box(cell, METAL1, right - 0.08, TRIM_BAR, max(left) + 0.08, TRIM_BAR + 0.16)
 
     # TRACKS
     for net, xs in points.items():

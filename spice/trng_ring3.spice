@@ -41,5 +41,5 @@ Ccw_clk clk vss 4.4f
 
 * MATCHED RAMP CAPACITOR
 * The share of ring5's injected-stage capacitor that keeps x where it was: one ring3 period is two of ring5.
-XCwide ramp3 vss cap_cmim w=2.2u l=2.2u $ x +3.0% at tt on the extracted core; the lock ranges move with it, so it does not centre (design notes)
+XCwide ramp3 vss cap_cmim w=2.05u l=2.05u $ centring: x near the middle of the trim codes' ranges on the extracted core
 .ends trng_ring3

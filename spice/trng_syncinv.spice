@@ -34,30 +34,29 @@ XMlegn legn vbn vss vss sg13_lv_nmos w=0.55u l=1.2u as=0.187p ad=0.187p ps=1.78u
 XMl0p up en0b legp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum: the leg carries about 3 uA
 XMl0n down en0 legn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 
-* TRIM LEGS
-* Each of en1 to en3 joins one gate capacitor to the output node while the injection is closed, which slows
-* the closed ring and moves the lock range up. Each leg has its own switch from the output: in a chain the
-* later capacitors charged through every switch before them and lagged the ramp, so the centre stepped
-* 1.46, 0.91 and 0.53% (design notes, "Trim legs side by side").
+* TRIM CHAIN
+* Each of en1 to en3 joins one more gate capacitor to the output node while the injection is closed,
+* which slows the closed ring and moves the lock range up. In a chain only the first switch loads the
+* output at codes 0 and 1, where the open and closed ring see the same load.
 XMt1n out en1 trim1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum: about 20 ps with its capacitor
 XMt1p out en1b trim1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, passes the top of the swing
-XMc1 vss trim1 vss vss sg13_lv_nmos w=0.3u l=0.55u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 fF in inversion: about 1.3% of x a leg
-XMt2n out en2 trim2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMt1n
-XMt2p out en2b trim2 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMt1p
+XMc1 vss trim1 vss vss sg13_lv_nmos w=0.3u l=0.55u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 fF in inversion, over the falling ramp that sets the delay
+XMt2n trim1 en2 trim2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMt1n
+XMt2p trim1 en2b trim2 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMt1p
 XMc2 vss trim2 vss vss sg13_lv_nmos w=0.3u l=0.55u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMc1
-XMt3n out en3 trim3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMt1n
-XMt3p out en3b trim3 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMt1p
-XMc3 vss trim3 vss vss sg13_lv_nmos w=0.3u l=1.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.2 times XMc1: the third equal leg moved the centre 0.5%, a third of the first
+XMt3n trim2 en3 trim3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMt1n
+XMt3p trim2 en3b trim3 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMt1p
+XMc3 vss trim3 vss vss sg13_lv_nmos w=0.3u l=0.55u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMc1
 
 * WIRE LOADS
-Ccw_out out vss 4.8f $ output pair to the transmission gate, extracted with the trim legs' switches and their bus
+Ccw_out out vss 3.7f $ output pair to the transmission gate, extracted with the trim chain's first switch
 Ccw_up up vss 2.9f $ sources to the window switch, extracted
 Ccw_upw upw vss 4.6f $ window switch to output switch, extracted
 Ccw_down down vss 2.6f $ sources to the window switch, extracted
 Ccw_downw downw vss 4.1f $ window switch to output switch, extracted
-Ccw_trim1 trim1 vss 0.6f $ switch to capacitor, extracted
-Ccw_trim2 trim2 vss 0.6f $ as trim1
-Ccw_trim3 trim3 vss 0.7f $ the longer capacitor's node, extracted
+Ccw_trim1 trim1 vss 0.8f $ switch to capacitor, extracted
+Ccw_trim2 trim2 vss 0.8f $ as trim1
+Ccw_trim3 trim3 vss 0.7f $ the last node, extracted
 Ccw_legp legp vss 1.2f $ en0 leg, extracted
 Ccw_legn legn vss 0.8f $ en0 leg, extracted
 Ccw_en0b en0b vss 2.7f $ en0's inverter to its leg, extracted

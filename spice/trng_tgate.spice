@@ -13,6 +13,6 @@ XMjn replica vss vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 XMjp replica vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drain of the sync PMOS output switch
 XMan replica vss vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a-side drain of XMn
 XMap replica vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a-side drain of XMp
-Ccw_replica replica vss 3.2f $ extracted; 0.5 fF under the sync output, whose strap also reaches the trim legs
+Ccw_replica replica vss 3.2f $ extracted; 0.5 fF under the sync output, whose strap also reaches the trim chain
 
 .ends trng_tgate

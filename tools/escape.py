@@ -599,12 +599,16 @@ def main():
                     entry["sides"][state] = {"tau_escape_ns": side.tau * 1e9, "offset_ns": side.offset * 1e9,
                                              "rms_ns": side.rms * 1e9, "fit_runs": side.points}
 
-                response, points, _ = response_of([point[2] for point in boundary.points])
+                response, points, raw = response_of([point[2] for point in boundary.points])
                 say(f"    phase response of the bisection runs at code {boundary.code}, {sum(response.count)} edges:")
                 for line in response_lines(response):
                     say("  " + line)
                 for line in stability_lines(points):
                     say("  " + line)
+                # The bisection's starts lie near the boundary, so these runs fill the bins at the unstable point
+                path = plot(pictures, f"{name}_code{boundary.code}", f"{name}, code {boundary.code}, bisection runs",
+                            response, points, raw)
+                say(f"    picture {path}")
                 entry.update({"response": as_json(response), "stability": dict(points.__dict__, ratio=points.ratio)})
             except (EscapeError, measure.MeasureError) as error:
                 failures.append(f"{name} code {boundary.code}: {error}")
