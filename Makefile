@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 TABLES := build/tables/gmid_nmos.csv build/tables/gmid_pmos.csv build/tables/stage_delay.csv
 PACKAGES := numpy pytest klayout gdstk matplotlib
 
-.PHONY: all packages tables gds extract layout-rules plot sim test unit signoff lock-range escape tracking mismatch blocks clean
+.PHONY: all packages tables gds extract layout-rules plot sim test unit signoff lock-range escape tracking mismatch blocks datasheet clean
 
 all: tables
 
@@ -72,6 +72,13 @@ signoff:
 	done
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
+
+# The datasheet's and the README's results tables and plots, from the last whole signoff run of both
+# configurations; RUN names that run in the tables, for example RUN="CI run of 1234abc"
+RUN ?= signoff run of the working tree
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff/trng --run build/signoff/trng_core --name "$(RUN)" --readme
 
 # CHARACTERISATION
 # Outside CI; the design notes record each result with the run that made it.

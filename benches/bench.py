@@ -196,6 +196,11 @@ def copies_run(corner, name, copies, stop, temp=None):
     return [(closed.settle, closed.divider) for closed in _closures(corner, name, copies, stop, temp)]
 
 
+def closed_runs(corner, name, copies, stop, temp=None):
+    """Each copy's whole run (Closed), one deck after the other, for benches that read the edges themselves."""
+    return list(_closures(corner, name, copies, stop, temp))
+
+
 def closures(corner, name, copies, stop, temp=None, workers=1):
     """As copies_run, with the state that the sampler reads from each: the level of outp at the
     divider's rising edges once ring5 has locked, or None where it did not lock. With workers above

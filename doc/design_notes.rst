@@ -818,3 +818,94 @@ corner, and the time to leave it grows with the ring period, so the slow corners
 117 MHz at ss, -20 C) are where a start near the point runs out of window; faster rings (the
 rings-at-speed issue) shorten each edge, and a steeper phase response at the unstable point
 shortens the doubling.
+
+Model, counter and flow
+-----------------------
+
+Model
+~~~~~
+
+``model/shil_trng_model.sv`` steps ``ring5`` from edge to edge while the injection is closed. Each
+edge advances the phase against f_ext/2 by its period times 2 pi (f_osc - f_ext/2) - omega_L sin 2
+theta, and the period follows the pulled rate. The divider's phase walks by kappa squared times
+the time between closures. The model bench (``benches/model.py``) takes its parameters at each
+corner from the transistors: f_osc and f_ext from a free-running run, omega_L, the lock axis and the
+restart phase from the settle bench's four closures at the production code, and kappa from
+``.noise`` of one stage. The raw bits are read on the falling edge of ``sw_clk``.
+
+- **Jitter estimate.** Each ramp integrates its starve current noise, read at 100 MHz with the ramp
+  held at half the supply, and the ramps of a ``ring3`` period share the period as their currents
+  do. At tt the starve currents are 27.4 and 52.3 uA and the estimate is 33 ps over one switch
+  period. The restoring inverters' noise and the flicker noise below 50 MHz are left out, and the
+  restoring delay is counted as ramp.
+- **Failure: a least-squares sine was 30% slow.** A sine fitted to the change of phase per edge
+  gave omega_L = 5.23e7 rad/s at tt, and the model settled in 43.8 ns from the start nearest the
+  boundary against 33.5 ns on the transistors (``settle_error_pct`` 30.6). The fit weights the
+  edges that sit on the lock, where every run spends most of its window, and the transistors'
+  response is steeper at the unstable point than at the stable one (ratio 1.76 at tt, code 1,
+  ``escape_run``). **Fix:** the sine is only the first guess, and omega_L and the axis are fitted to
+  the phase of every edge of the four runs by a grid over the model's own edge map (4.70e7 rad/s
+  at tt), which gave 39.0 against 33.5 ns.
+- **Tool trap.** ``iverilog -P`` exits 0 when it can't read a value (a NumPy float printed as
+  ``np.float64(...)``) and simulates the default instead, so the bench formats every value and
+  stops on any error that iverilog prints.
+
+Figures from ``signoff sim signoff/trng.toml model --corner C`` on the working tree before the
+commit that adds the model (one run a corner):
+
+======== ======= ======= ======== ======== ========= ========= ======= ========
+corner   f_osc   f_ext   omega_L  settle   settle    error     jitter  thermal
+         (MHz)   (MHz)   (1/us)   tr. (ns) model(ns) (%)       (ps)    entropy
+======== ======= ======= ======== ======== ========= ========= ======= ========
+tt       210.0   412.5   47.0     33.5     39.0      16.3      33.2    0.036
+ss_hot   131.2   257.2   34.2     47.7     41.9      12.2      39.3    0.026
+ss_cold  122.0   238.0   37.0     40.8     42.3      3.6       41.9    0.026
+ff_cold  315.9   624.5   97.2     28.8     25.8      10.2      28.5    0.046
+======== ======= ======= ======== ======== ========= ========= ======= ========
+
+The error compares the worst of the four settle times, as ``settle_ns`` reads the transistors.
+Single starts differ more, by up to one ``ring5`` edge (6.3 against 11.3 ns at tt).
+
+Min-entropy (``min_entropy``, attempt 1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over the f_ext sweep of 10 MHz in 1 MHz steps from the multiple of 10 MHz below the corner's
+f_ext, the most-common-value estimate over 100,000 bits is 0.96 to 0.99 where the closure phase
+steps by frac(f_ext x 100 ns) of a divider cycle each closure. At an exact multiple of 10 MHz it
+does not step, and only the ``ring3`` random walk moves it, about 2.5 degrees of the divider cycle
+a closure at tt, so 100,000 closures wander over about two cycles and the share of ones depends on
+where the walk goes: 0.906, 0.949, 0.901 and 0.932 at tt, ss_hot, ss_cold and ff_cold. With the
+closure held at the middle of a lock basin every bit is the same (``min_entropy_worst_phase`` 0),
+and the Shannon entropy of a bit given the previous closure phase is 0.026 to 0.046 bit, as the
+design review's first finding foresaw. The row needs more jitter than ``ring3`` gathers, or a
+decimated mode, and stays in ``signoff/pending`` with these figures.
+
+Planted fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first stage of ``ring3`` drawn on five starve units instead of six (its sixth unit tied off as in
+``ring5``) moved f_ext from 412.5 to 399.1 MHz at tt and the count's delta from 48 to 138, but code
+1 still held the part, the model fitted itself to the slower ring (omega_L 7.6e7 rad/s) and
+``settle_error_pct`` read 16.4%, so no row caught it. The planted fault is the sync inverter's
+window buffers swapped in the layout, so that the sources inject while the injected ramp is low and
+rising: the transistors then settle in 29.3 and 40.3 ns where the model gives 10.4 and 48.6 ns, and
+``settle_error_pct`` reads 20.6% at tt. The margin is small, and the fault run repeats the model
+bench at every corner.
+
+Counter and flow
+~~~~~~~~~~~~~~~~
+
+``rtl/freq_counter.sv`` runs a four-state machine on ``sw_clk`` (idle, settle, gate, drain). The
+gate is synchronised into each ring's domain by two flops, each ring counter clears on the
+synchronised rise and counts while it is high, and the counts are read two switch periods after
+the gate falls, once both counters have stopped. ``benches/logic.py`` runs the sweep around the
+model (14 frequency pairs, ``ring5`` from 110 MHz to 1.28 GHz, x from -15% to +15%, each counted
+twice) and the reset test in Icarus. ``benches/flow.py`` runs the kit's stock OpenROAD flow with
+the slow and fast libraries, a 5% derate in the constraints and the clocks of the rings at 1.6 ns.
+
+- **Failure: the ring counters missed setup by 0.60 ns.** A plain 14-bit increment with its clear
+  and enable needed about 1.67 ns at the slow corner, where the flop leaves 1.07 ns of the 1.6 ns.
+  **Fix:** each ring counter is split into 4, 5 and 5 bits, with the carries into the upper two
+  segments and the clear registered one edge ahead. Random gates over 367,000 cycles gave the same
+  count as the plain counter on every cycle (a scratch Icarus bench, not kept), and the flow then
+  closed with +0.046 ns of setup and +0.139 ns of hold slack, no router violations, in 73 s.

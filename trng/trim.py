@@ -1,6 +1,7 @@
 import argparse
 import math
 import operator
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -138,6 +139,24 @@ def choose(delta, n_osc, table):
     )
 
 
+def read_readout(path):
+    """n_osc and delta from the counter's readout, one "name = value" line each, as the benches print it."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read readout: {error}") from None
+    values = {}
+    for name in ("n_osc", "delta"):
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{path}: expected one {name} line, found {len(found)}")
+        try:
+            values[name] = int(found[0])
+        except ValueError:
+            raise ValueError(f"{path}: {name} is not a whole number: {found[0]!r}") from None
+    return values
+
+
 def pins(code):
     code = _whole("code", code)
     if not 0 <= code <= MAX_CODE:
@@ -158,12 +177,18 @@ def main(argv=None):
         description="Trim code from the count of one part.",
     )
     parser.add_argument("--table", required=True, metavar="FILE", help="lock-range table (CSV)")
-    parser.add_argument("--delta", type=int, required=True, metavar="D", help="n_osc - n_div")
-    parser.add_argument("--n-osc", type=int, required=True, metavar="N", help="ring5 count")
+    parser.add_argument("--delta", type=int, metavar="D", help="n_osc - n_div")
+    parser.add_argument("--n-osc", type=int, metavar="N", help="ring5 count")
+    parser.add_argument("--readout", metavar="FILE", help="the counter's readout, n_osc and delta as printed")
     arguments = parser.parse_args(argv)
+    if (arguments.readout is None) == (arguments.delta is None or arguments.n_osc is None):
+        parser.error("give either --readout or both --delta and --n-osc")
 
     try:
         table = load_table(arguments.table)
+        if arguments.readout is not None:
+            reading = read_readout(arguments.readout)
+            arguments.n_osc, arguments.delta = reading["n_osc"], reading["delta"]
         code = choose(arguments.delta, arguments.n_osc, table)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)

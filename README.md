@@ -31,8 +31,10 @@ The schematic is complete on transistors. The core (both rings, the sync inverte
 injection switch) is drawn by `layout/trng_core.py` (`make gds`) and both configurations simulate
 it extracted: `signoff/trng.toml` the whole macro with the extracted core and the other blocks from
 their schematics, and `signoff/trng_core.toml` the core alone with its DRC and LVS. The
-schematic's wire capacitors are taken from that extraction. The real-number model and the counter
-are not built, and what is open is listed in `signoff/pending`.
+schematic's wire capacitors are taken from that extraction. A real-number SystemVerilog model
+(`model/shil_trng_model.sv`) carries the entropy rows, and the production counter
+(`rtl/freq_counter.sv`) is simulated in Icarus and routed with the kit's OpenROAD flow. What is open
+is listed in `signoff/pending`, and the datasheet is `doc/datasheet.md`.
 
 ![The drawn core: ring5 in the left stack, ring3 top right, the sync inverter's sources above the
 shield and its trim row over ring5's stage 5](doc/trng_core_layout.png)
@@ -129,6 +131,28 @@ range holds the count, plus one leg where one remains. A count outside every ran
 the part fails test. `trng/lock_range.csv` is made by `make lock-range` (`tools/lock_range.py`,
 typical corner, extracted core) and committed with its generator named in its first line.
 
+## Model
+
+`model/shil_trng_model.sv` has the macro's ports. While the injection is closed it steps `ring5`
+from edge to edge by dθ/dt = 2π(f_osc - f_ext/2) - ω_L sin 2θ, from the phase that the closing edge
+sets, and between closures the divider's phase advances with f_ext and walks with the jitter of
+`ring3` (κ²t). The `model` bench fits its parameters at each corner to the transistors (the
+free-running frequencies, ω_L from the settle bench's four closures, κ from `.noise` of one stage,
+stated as an estimate), and prints the most-common-value min-entropy over 100,000 raw bits as the
+worst over f_ext swept across 10 MHz, the raw bias, the settle time against the transistors, and
+for the datasheet the entropy with the closure held at the worst phase, the thermal entropy per bit
+and the closure jitter. In count mode the model drives `osc_clk` and `div_clk` at its frequencies.
+
+## Counter
+
+`rtl/freq_counter.sv` raises `cal`, waits two switch periods, counts `osc_clk` and `div_clk` over 64
+switch periods through two-flop synchronisers, and reports `n_osc` and `delta` (14-bit counts, one
+count of `delta` is 78.125 kHz). The `logic` bench runs a self-checking Icarus testbench around the
+model and a reset test (`benches/logic.py`), and the `flow` bench routes the counter with the kit's
+stock OpenROAD flow at the slow and fast corners with a 5% derate (`benches/flow.py`, `flow/`).
+`python3 -m trng.trim --table trng/lock_range.csv --readout FILE` takes the counter's readout as
+these benches print it.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice
@@ -158,6 +182,9 @@ make test    # every check, as CI runs it
 - `make tracking` gives the free-running offset over process, supply and temperature, and
   `make mismatch` its sigma over 50 fixed-seed samples.
 - `make blocks` runs the block benches at tt.
+- `make datasheet RUN="CI run of <commit>"` writes the results tables of `doc/datasheet.md` and of
+  this page, and the datasheet's plots, from the last `signoff run` of both configurations
+  (`doc/datasheet.py`).
 
 `.ci/run` checks for the tools, installs the packages (`make packages`) and runs `make test`.
 `python3 -m tools.layout_rules GDS` measures the kit's LU.b and wide-line spacing rules on a drawn
