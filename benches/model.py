@@ -193,15 +193,25 @@ class Model:
         return bits
 
     def settle(self, name, start_deg, window):
-        """Settle time of one closure held at a divider phase, read as the settle bench reads the ring."""
-        _, log = self.run(name, BITS=1, KAPPA=0.0, HOLD_DEG=start_deg % 360.0, TRACE=1, SWITCH_PERIOD_S=2 * window)
-        edges = np.array([float(t) for t, _ in re.findall(r"^edge (\S+) (\S+)$", log, re.M)]) * 1e-12
-        closure = re.search(r"^closure (\S+) ", log, re.M)
-        if edges.size < 9 or not closure:
-            raise bench.BenchError(f"model run {name}: no edge trace")
-        closure = float(closure.group(1)) * 1e-12
-        divider = closure - start_deg / 360.0 * 2 / self.f_ext + np.arange(-1, edges.size + 3) * 2 / self.f_ext
-        return measure.settle_time(edges, divider, closure, edges[-1])
+        """Settle time of one closure held at a divider phase, read as the settle bench reads the ring.
+
+        A model that has not settled within the transistors' window runs again with the window doubled,
+        up to eight times it. Past that its settle time is given as that window, a lower bound.
+        """
+        for stretch in (1, 2, 4, 8):
+            _, log = self.run(f"{name}_{stretch}", BITS=1, KAPPA=0.0, HOLD_DEG=start_deg % 360.0, TRACE=1,
+                              SWITCH_PERIOD_S=2 * stretch * window)
+            edges = np.array([float(t) for t, _ in re.findall(r"^edge (\S+) (\S+)$", log, re.M)]) * 1e-12
+            closure = re.search(r"^closure (\S+) ", log, re.M)
+            if edges.size < 9 or not closure:
+                raise bench.BenchError(f"model run {name}: no edge trace")
+            closure = float(closure.group(1)) * 1e-12
+            divider = closure - start_deg / 360.0 * 2 / self.f_ext + np.arange(-1, edges.size + 3) * 2 / self.f_ext
+            try:
+                return measure.settle_time(edges, divider, closure, edges[-1]).seconds
+            except measure.NotLocked as error:
+                print(f"model run {name}: not settled within {stretch * window * 1e9:.0f} ns ({error})")
+        return stretch * window
 
 
 def basin_centre_deg(omega_l, axis, restart, f_osc, f_ext):
@@ -263,9 +273,9 @@ def main():
     for index, (run, start) in enumerate(zip(runs, starts)):
         settle = model.settle(f"settle{index}", start, stop - run.copy.closure)
         transistor.append(run.settle.seconds)
-        modelled.append(settle.seconds)
+        modelled.append(settle)
         print(f"start phase {index}/4 at {start:.1f} deg: transistors {run.settle.seconds * 1e9:.1f} ns, "
-              f"model {settle.seconds * 1e9:.1f} ns")
+              f"model {settle * 1e9:.1f} ns")
     worst_transistor, worst_model = max(transistor), max(modelled)
     bench.figure("settle_error_pct", 100 * abs(worst_model - worst_transistor) / worst_transistor)
 

@@ -892,6 +892,16 @@ rising: the transistors then settle in 29.3 and 40.3 ns where the model gives 10
 ``settle_error_pct`` reads 20.6% at tt. The margin is small, and the fault run repeats the model
 bench at every corner.
 
+- **Failure: the fault stopped the bench instead of failing the row.** In the CI run of 9510511 the
+  fault read 20.6, 42.4 and 23.2% at tt, ss_cold and ff_cold, but at ss_hot one model closure had
+  not settled within the transistors' 130 ns window, the settle measure raised, and the row had no
+  value there. signoff counts a row without a value as an error, not as a caught fault, and the run
+  ended SIGNOFF FAIL on ``faults``. **Fix:** a model closure that has not settled runs again with
+  the window doubled, up to eight times it, and past that its settle time is given as that window,
+  a lower bound. With the fault at ss_hot the model then settled in 135.3 ns against 54.9 ns on the
+  transistors (124.5%, from that run's transistor decks). The runs of the working tree all settled
+  within the first window, so their figures are unchanged.
+
 Counter and flow
 ~~~~~~~~~~~~~~~~
 
@@ -909,3 +919,40 @@ the slow and fast libraries, a 5% derate in the constraints and the clocks of th
   segments and the clear registered one edge ahead. Random gates over 367,000 cycles gave the same
   count as the plain counter on every cycle (a scratch Icarus bench, not kept), and the flow then
   closed with +0.046 ns of setup and +0.139 ns of hold slack, no router violations, in 73 s.
+
+Escape at every corner on the landed core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make escape`` on the landed core (the netlists of 2453cb7 and be826fd), run once with six jobs
+while the model bench was developed beside it: 223 lock runs, 490.8 CPU minutes of ngspice, 128.1
+minutes of wall time. At each corner the part's own code (code 1 everywhere) settled from 32 start
+delays over one locked period, and the boundary between the lock states was bisected to 0.044
+degree at codes 0 and 4:
+
+========= ========== ============= ========== ========== ========= =========
+corner    worst of   ratio of 32   code       ratio      escape    stable
+          32 (ns)    starts        bisected              tau (ns)  tau (ns)
+========= ========== ============= ========== ========== ========= =========
+tt        33.5       no fit        0          1.56       8.27      6.10
+                                   4          1.18       8.50      5.20
+ss_hot    59.7       1.02          0          1.66       12.63     12.83
+                                   4          1.50       16.08     10.49
+ss_cold   56.8       2.04          0          1.67       13.33     14.25
+                                   4          1.37       14.91     9.77
+ff_cold   28.8       no fit        0          0.97       5.32      3.20
+                                   4          undecided
+========= ========== ============= ========== ========== ========= =========
+
+The ratio is the slope of the phase response at the unstable point over its slope at the stable
+point, from the edges of the runs named. Where it could be measured it is 0.97 to 2.04, above the
+0.8 asked, and the escape time constant is 0.9 to 1.7 times the stable one. "No fit" means that
+the 32 starts left fewer than three 5-degree bins filled near the unstable point, since the ring
+leaves it within a few edges; the bisection runs at the same corner fill them.
+
+- **Open: a code-4 closure at ff, 1.32 V, -20 C that does not lock.** The bisection at code 4 met a
+  start at 83.76 degrees that ended 27 degrees from both lock states after windows of 150, 300, 600
+  and 1200 ns. The part's own code at that corner is 1, so no row is touched, but a part trimmed to
+  code 4 would meet it there. It stays in ``signoff/pending`` (``escape_run``) with the trim
+  centring, which decides how often code 4 is given.
+- The slow corners' worst settle over the 32 starts (59.7 and 56.8 ns) is within the 60 ns row by
+  little, from starts a few degrees from the boundary at ``ring5`` periods of 7.8 and 8.4 ns.

@@ -24,9 +24,11 @@ the item stands in ``signoff/pending``.
      - high
      - The model reports the specified row with the step, and also the entropy with the closure
        held at the worst phase, the thermal entropy per bit and the closure jitter. The datasheet
-       states the thermal entropy. Open: the model is not built.
+       states the thermal entropy (0.026 to 0.046 bit a bit, design notes "Model") and the
+       conditioning that an integrator needs.
      - Estimator tests on a deterministic rotation (balanced and predictable) and on seeded
-       streams (``tests/test_entropy.py``); model bench when built.
+       streams (``tests/test_entropy.py``); ``model`` bench (rows ``min_entropy``,
+       ``raw_bias_pct``, and the datasheet's figures); ``tests/test_model.py``.
    * - R2
      - With ``en`` low the 5 MHz ``sw_clk`` still toggles the clock gate and glue, 170 to 230 nA
        at ff, 1.32 V, 85 C, against 100 nA.
@@ -86,8 +88,10 @@ the item stands in ``signoff/pending``.
        sticks, yet the model row uses four f_ext values only.
      - high
      - The model must report ``min_entropy`` as the worst over f_ext swept across 10 MHz,
-       exact multiple included. Open: the model is not built.
-     - Model bench when built.
+       exact multiple included. The bench sweeps 11 values 1 MHz apart from the multiple below the
+       corner's f_ext, and the exact multiples give the worst figure at every corner (0.901 to
+       0.949); the row stays open (design notes, "Min-entropy").
+     - ``model`` bench (row ``min_entropy``).
    * - C2
      - The code is chosen again at each corner's temperature, so lock with a production code is
        never tested over temperature.
@@ -377,7 +381,9 @@ are listed as A1 to A6. "Open" means the fix is not met yet and the item stands 
      - high
      - The window (E1); ``make escape`` measures the ratio at every corner from the start
        delays and fits the escape time from bisections at codes 0 and 4.
-     - ``make escape``; row ``model_settle_error_pct`` once the model is built.
+     - ``make escape`` (design notes, "Escape at every corner on the landed core": ratios 0.97
+       to 2.04 where measured); row ``model_settle_error_pct`` (``model`` bench) and its planted
+       fault (window buffers swapped).
    * - W4
      - CI cannot meet 60 minutes at 400 MHz.
      - medium

@@ -87,7 +87,7 @@ module shil_trng_model #(
     // LOCK
     // Each ring5 edge advances theta by its period times d(theta)/dt = 2 pi (f_osc - f_ext/2) - omega_L sin 2 theta,
     // the period itself following the pulled ring5 rate.
-    localparam integer MAX_EDGES = 256;
+    localparam integer MAX_EDGES = 1024;
 
     task automatic close(input real now);
         real    start_deg, edge_time, period, omega, detune, final_deg, sum_sin, sum_cos, distance, step;

@@ -34,7 +34,7 @@ def test_settle_reads_a_start_on_the_lock_as_settled(macro):
     centre = model.basin_centre_deg(PARAMETERS["omega_l"], PARAMETERS["axis"], PARAMETERS["restart"], F_OSC, F_EXT)
     near = macro.settle("near", centre, 100e-9)
     far = macro.settle("far", centre + 75.0, 100e-9)
-    assert near.seconds < far.seconds
+    assert near < far < 100e-9
 
 
 def test_held_closure_without_jitter_gives_one_value(macro):

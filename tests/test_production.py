@@ -42,7 +42,7 @@ def test_count_to_code_to_lock(tmp_path, x):
     macro = model.Model(Folder(), f_osc, f_ext, OMEGA_L, 100.7, 109.1, 0.0, code)
     for start in range(0, 360, 45):
         settle = macro.settle(f"lock{start}", float(start), 100e-9)
-        assert settle.seconds < 60e-9
+        assert settle < 60e-9
 
 
 def test_readout_needs_both_lines(tmp_path):
