@@ -43,44 +43,74 @@ The picture is written by `make plot` (`layout/plot.py`) from the drawn core.
 
 ## Results
 
-Figures from the CI run: `.ci/run` on a clean clone of commit 2453cb7 with an empty HOME, which
-ran `signoff run signoff/trng.toml -j 8` and `signoff run signoff/trng_core.toml -j 8`. A row not
-met stands in `signoff/pending`.
+Figures from the CI run of f0698f2: `.ci/run` on a clean clone with an empty HOME, which ran
+`signoff run signoff/trng.toml -j 8` and `signoff run signoff/trng_core.toml -j 8`. The tables are
+written by `make datasheet` (`doc/datasheet.py`) from that run's `spec/table.md` and
+`spec/values.csv`. A row not met stands in `signoff/pending`.
 
-Macro view (`signoff/trng.toml`): the drawn core extracted by Magic (capacitance only), the bias,
-sampler, header, readiness and control blocks from their schematics. signoff calls these rows "on
-the schematic", since not every block is extracted. Verdict: SIGNOFF OPEN, the open rows being the model's and the counter's.
+<!-- results begin -->
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| `settle_ns` | 60 ns max | 33.5 | 47.7 | 40.8 | 28.8 |
-| `wake_ns` | 200 ns max | 114.3 | 129.7 | 126.4 | 115.6 |
-| `function` (valid bits) | 3 min | 3 | 3 | 3 | 3 |
-| `function_typical` | 3 min | 3 | | | |
-| `active_power_uw` | 300 uW max | 196.6 | | | |
-| `startup_ns` | 100 ns max | 61.4 | 86.8 | 71.1 | 47.6 |
-| `ready_ns` (printed by `function`, not a row) | | 55.4 | 82.0 | 90.8 | 38.3 |
-| `sleep_current_na` (85 C) | 100 nA max | 5.7 | 1.00 | 1.00 | 43.2 |
-| `ones_of_16` | 6 to 10 | 8 | 9 | 7 | 8 |
-| `mismatch_lock` | every sample | 20 of 20 | | | |
+The tables below are written by `doc/datasheet.py` from CI run of f0698f2. Edit the generator or rerun it, since changes made by hand between the markers are lost.
 
-The `function` bench also printed the sampling margin (66.7, 69.1, 57.2 and 80.1 degrees) and
-`bit_values` (2, 2, 2 and 1: at ff_cold the three closures read the same bit). In `balance` runs k
-and k + 8 read opposite states in 8, 7, 7 and 8 of 8 pairs; the `trim` samples all got code 1, and
-the count's delta had a sigma of 37.0 counts (x 1.38%).
+Run folder `build/signoff/trng/spec`, configuration `signoff/trng.toml`.
 
-Core view (`signoff/trng_core.toml`: the drawn core extracted, bias and glue cells from the
-schematic): SIGNOFF PASS. DRC clean, LVS match, 6994.4 um2, the planted layout fault (shield
-crossings without their vias) caught by LVS, and `settle_ns` 33.5 ns at tt, 40.8 ns at ss_cold and 28.8 ns at ff_cold.
+| Parameter | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Result |
+|---|---|---|---|---|---|---|---|
+| Phase settled after switch closure, worst of four injection start phases | `settle_ns` | 60 ns max | 33.5 | 47.72 | 40.85 | 28.76 | met |
+| Enable at 0 ns, first closure at 100 ns, to the first valid bit | `wake_ns` | 200 ns max | 114.3 | 129.7 | 126.4 | 115.6 | met |
+| Lock state 1 over 16 injection-ring start delays spanning one locked period (2.5 ns at typical), after trim | `ones_of_16` | 6 to 10 of 16 | 8 | 9 | 7 | 8 | met |
+| Every mismatch sample locks with the code that its own count gives | `mismatch_lock` | 1 min | 1 (worst of 20 samples) | – | – | – | met |
+| Active power at typical, sampler included, counter excluded | `active_power_uw` | 300 uW max | 196.6 | – | – | – | met |
+| Power-down current at 85 C with the switch clock running, counter excluded | `sleep_current_na` at 85 C | 100 nA max | 5.745 | 1.004 | 1.004 | 43.18 | met |
+| Most-common-value min-entropy, 99% upper bound, 100,000 raw model bits | `min_entropy` | 0.95 bit/bit min | 0.9064 | 0.9491 | 0.9011 | 0.9318 | missed |
+| Model settling time against the transistors at the same corner | `model_settle_error_pct` | 20 % max | 16.32 | 12.23 | 3.626 | 10.23 | met |
+| Three closures after wake each give a locked ring and a settled bit, typical corner | `function_typical` | 3 bits min | 3 | – | – | – | met |
+| Three closures after wake each give a locked ring and a settled bit | `function` | 3 bits min | 3 | 3 | 3 | 3 | met |
+| Bias and injection ring running from enable, before the first closure | `startup_ns` | 100 ns max | 61.39 | 86.76 | 71.1 | 47.6 | met |
+| Self-checking counter bench around the model | `counter_bench_failures` | 0 max | 0 | – | – | – | met |
+| Outputs that are unknown after reset | `counter_reset_unknowns` | 0 max | 0 | – | – | – | met |
+| Worst setup slack of the routed counter, slow and fast corners | `counter_setup_slack_ns` | 0 ns min | 0.0465 | – | – | – | met |
+| Worst hold slack of the routed counter, slow and fast corners | `counter_hold_slack_ns` | 0 ns min | 0.1388 | – | – | – | met |
+| Violations left by the router on the counter | `counter_route_violations` | 0 max | 0 | – | – | – | met |
+| Raw bias on the model | `raw_bias_pct` | 1 % max | 2.945 | 1.387 | 3.141 | 2.012 | missed (stretch) |
+| Lock at 1.08 V and 1.32 V with one code | `supply_lock` | 1 min | missing | missing | missing | missing | missing (stretch) |
 
-What these show (design notes, "Revision: the injection window, En0's leg and the lock benches
-after start-up"): with the injection acting only while `ring5`'s injected ramp is high and
-falling, a closure near the unstable point between the two lock states leaves it in a few edges,
-and every lock row is met at every corner. The lock benches close after each corner's start-up
-and readiness, `balance` counts the bit as the sampler reads it, and `function` spaces its
-closures by whole `ring3` periods. The lock table's centre steps and centring
-(`trim_ranges`), the escape characterisation at every corner (`escape_run`) and the model,
-counter and flow rows are open.
+Figures of `settle_ns`, `wake_ns`, `ones_of_16`, `mismatch_lock`, `active_power_uw`, `sleep_current_na`, `function_typical`, `function`, `startup_ns` from the drawn trng_core extracted (capacitance only) with the other blocks from their schematics; `min_entropy`, `model_settle_error_pct`, `raw_bias_pct` from the real-number model; `counter_bench_failures`, `counter_reset_unknowns` from the counter's RTL in Icarus; `counter_setup_slack_ns`, `counter_hold_slack_ns`, `counter_route_violations` from the counter routed by the OpenROAD flow.
+
+Run folder `build/signoff/trng_core/spec`, configuration `signoff/trng_core.toml`.
+
+| Parameter | Row | Limit | tt | ss_cold | ff_cold | Result |
+|---|---|---|---|---|---|---|
+| Phase settled after switch closure, worst of four injection start phases, on the extracted core | `settle_ns` | 60 ns max | 33.5 | 40.85 | 28.76 | met |
+
+Figures of `settle_ns` from the extracted layout.
+
+A dash marks a corner at which the specification does not state the row. "missing" marks a figure that the run did not give, "not run" a row that the run left out, and "incomplete" a row met where it was run while corners or samples are missing. Samples are fixed-seed mismatch samples at the typical corner.
+
+Plots written with this table:
+
+- `doc/lock_range.png`: lock range of each code, from make lock-range (tools/lock_range.py) (`trng/lock_range.csv`)
+- `doc/settle.png`: settle time against start delay at tt, ss_hot, ss_cold, ff_cold, from make escape (tools/escape.py) (`build/escape/escape.json`)
+- `doc/tracking.png`: not written: build/tracking/tracking.csv not found (make tracking has not been run on this netlist)
+- `doc/trng_core_layout.png`: the drawn core, written by `make plot` (layout/plot.py), not by this generator
+
+<!-- results end -->
+
+The macro view simulates the drawn core extracted by Magic (capacitance only) with the bias,
+sampler, header, readiness and control blocks from their schematics, which signoff calls "on the
+schematic" since not every block is extracted. In the same run `function` printed `ready_ns` 55.4,
+82.0, 90.8 and 38.3 ns, the sampling margin 66.7, 69.1, 57.2 and 80.1 degrees and `bit_values` 2, 2,
+2 and 1 (at ff_cold the three closures read the same bit) at tt, ss_hot, ss_cold and ff_cold. In
+`balance` runs k and k + 8 read opposite states in 8, 7, 7 and 8 of 8 pairs, and the 20 `trim`
+samples all got code 1, with a sigma of 37.0 counts of delta (x 1.38%).
+
+With the injection acting only while `ring5`'s injected ramp is high and falling, a closure near
+the unstable point between the two lock states leaves it in a few edges, and every lock row is met
+at every corner (design notes, "Revision: the injection window, En0's leg and the lock benches after
+start-up"; the escape at every corner is in "Escape at every corner on the landed core"). The
+model's settle time is within 3.6 to 16.3% of the transistors', while its most-common-value
+min-entropy falls under 0.95 at the exact multiples of 10 MHz, where only the jitter of `ring3`
+moves the closure (design notes, "Model").
 
 ## Ports
 
@@ -192,23 +222,31 @@ layout.
 
 ## CPU time
 
-Wall time of each run in the CI run of 2453cb7 (from the first to the last file of its run folder),
+Wall time of each run in the CI run of f0698f2 (from the first to the last file of its run folder),
 on 8 cores with 8 jobs, so each run shared a core with others. Each run is one ngspice thread;
 every copy of a multi-copy bench is a deck of its own, and `balance` runs four of its decks at
-once, so up to twenty runs shared the eight cores while it ran.
+once, so up to twenty runs shared the eight cores while it ran. The `model` bench adds its Icarus
+runs of the model (about 1.5 to 3 minutes a corner) to its transistor decks, and `flow` runs the
+OpenROAD flow on two threads.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | All runs |
 |---|---|---|---|---|---|
-| `startup` | 315 s | 290 s | 288 s | 320 s | 20.2 min |
-| `settle` | 652 s | 790 s | 782 s | 844 s | 51.1 min |
-| `function` | 1481 s | 1197 s | 1015 s | 2544 s | 103.9 min |
-| `sleep` (85 C) | 735 s | 503 s | 474 s | 953 s | 44.4 min |
-| `balance` (four decks at once) | 1322 s | 1724 s | 1684 s | 1772 s | 108.4 min |
-| `trim` (20 samples at tt) | 206 to 592 s a sample | | | | 117.0 min |
-| planted fault (`sleep` again) | 183 s | 121 s | 124 s | 194 s | 10.4 min |
-| `settle`, core view | 503 s | | 600 s | 647 s | 29.2 min |
+| `startup` | 240 s | 226 s | 218 s | 233 s | 15.3 min |
+| `settle` | 436 s | 528 s | 536 s | 568 s | 34.5 min |
+| `function` | 931 s | 788 s | 735 s | 1747 s | 70.0 min |
+| `sleep` (85 C) | 569 s | 377 s | 390 s | 766 s | 35.0 min |
+| `balance` (four decks at once) | 910 s | 1178 s | 1193 s | 1250 s | 75.5 min |
+| `trim` (20 samples at tt) | 146 to 418 s a sample | | | | 83.5 min |
+| `model` | 603 s | 651 s | 632 s | 665 s | 42.5 min |
+| `logic` (no corner) | 2 s | | | | 0.0 min |
+| `flow` (no corner) | 74 s | | | | 1.2 min |
+| planted fault, `sleep` again | 159 s | 102 s | 106 s | 178 s | 9.1 min |
+| planted fault, `model` again | 560 s | 634 s | 655 s | 697 s | 42.4 min |
+| planted fault, `logic` again | 2 s | | | | 0.0 min |
+| `settle`, core view | 174 s | | 245 s | 162 s | 9.7 min |
 
-The whole run took 78.0 minutes of wall time, 15 more than the landed run's 63 against the
-lock-escape issue's budget of 63. No CPU total was taken. `function` at ff_cold
-(42.4 minutes) is over the 30 minutes that a bench may take at one corner and within its
-50-minute time-out, and the item stands as `ci_budget` in `signoff/pending`.
+The whole `.ci/run` took 79.5 minutes of wall time and 437.8 CPU minutes (`time` around it), against
+the lock-escape issue's 63 minutes, the rings-at-speed issue's 75 and the specification's aim of 30.
+`function` at ff_cold (29.1 minutes) stays within the 30 minutes that a bench may take at one corner.
+The model bench took 10 to 11 minutes a corner here against its budget of 10 CPU minutes, and its
+planted fault repeats it at every corner. The gap stands as `ci_budget` in `signoff/pending`.
