@@ -851,7 +851,9 @@ restart phase from the settle bench's four closures at the production code, and 
   stops on any error that iverilog prints.
 
 Figures from ``signoff sim signoff/trng.toml model --corner C`` on the working tree before the
-commit that adds the model (one run a corner):
+commit that adds the model (one run a corner), equal to those of the CI run of f0698f2. The
+frequencies, lock strength, jitter and transistor settle times come from the extracted core with
+the other blocks from their schematics, the model settle times and the entropy from the model:
 
 ======== ======= ======= ======== ======== ========= ========= ======= ========
 corner   f_osc   f_ext   omega_L  settle   settle    error     jitter  thermal
@@ -874,7 +876,8 @@ f_ext, the most-common-value estimate over 100,000 bits is 0.96 to 0.99 where th
 steps by frac(f_ext x 100 ns) of a divider cycle each closure. At an exact multiple of 10 MHz it
 does not step, and only the ``ring3`` random walk moves it, about 2.5 degrees of the divider cycle
 a closure at tt, so 100,000 closures wander over about two cycles and the share of ones depends on
-where the walk goes: 0.906, 0.949, 0.901 and 0.932 at tt, ss_hot, ss_cold and ff_cold. With the
+where the walk goes: 0.906, 0.949, 0.901 and 0.932 at tt, ss_hot, ss_cold and ff_cold (the model,
+CI run of f0698f2). With the
 closure held at the middle of a lock basin every bit is the same (``min_entropy_worst_phase`` 0),
 and the Shannon entropy of a bit given the previous closure phase is 0.026 to 0.046 bit, as the
 design review's first finding foresaw. The row needs more jitter than ``ring3`` gathers, or a
@@ -918,7 +921,9 @@ the slow and fast libraries, a 5% derate in the constraints and the clocks of th
   **Fix:** each ring counter is split into 4, 5 and 5 bits, with the carries into the upper two
   segments and the clear registered one edge ahead. Random gates over 367,000 cycles gave the same
   count as the plain counter on every cycle (a scratch Icarus bench, not kept), and the flow then
-  closed with +0.046 ns of setup and +0.139 ns of hold slack, no router violations, in 73 s.
+  closed with +0.046 ns of setup and +0.139 ns of hold slack, no router violations, in 73 s (the
+routed counter, ``python3 -m benches.flow`` on the working tree; the CI run of f0698f2 gave the same
+slacks).
 
 Escape at every corner on the landed core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -209,5 +209,5 @@ must be given no entropy credit.
 shield and its trim row over ring5's stage 5](trng_core_layout.png)
 
 The core is drawn by a script and checked with the kit's DRC and LVS, and measures 6994.4 um2 (CI
-run of 2453cb7). The rings stand in two stacks, and a Metal2 shield tied to `vss` separates them from
+run of f0698f2). The rings stand in two stacks, and a Metal2 shield tied to `vss` separates them from
 the sync inverter's sources. The picture is written by `make plot` from the drawn core.
