@@ -196,6 +196,15 @@ def copies_run(corner, name, copies, stop, temp=None):
     return [(closed.settle, closed.divider) for closed in _closures(corner, name, copies, stop, temp)]
 
 
+def settle_copies(corner, code, f_ext, start=1e-9):
+    """The settle bench's four copies, their ring3 starts a quarter of a ring3 period apart and closed
+    together after the corner's start-up, with the end of their window."""
+    period = 1 / f_ext
+    at = closure(corner)
+    copies = [Copy(k, code, start + k * period / 4, at) for k in range(4)]
+    return copies, at + lock_window(2 * period)
+
+
 def closed_runs(corner, name, copies, stop, temp=None):
     """Each copy's whole run (Closed), one deck after the other, for benches that read the edges themselves."""
     return list(_closures(corner, name, copies, stop, temp))

@@ -15,7 +15,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "shil_trng_model.sv"
 BITS_TB = ROOT / "benches" / "model" / "bits_tb.sv"
 
-START = 1e-9
 SWITCH_PERIOD = 200e-9
 BITS = 100000
 SWEEP_HZ = 10e6                     # f_ext swept over this span from an exact multiple of it
@@ -27,20 +26,9 @@ NOISE_HZ = 100e6                    # white level of the starve current noise re
 # TRANSISTOR RUNS
 
 def settle_runs(corner, code, f_ext):
-    """The settle bench's four closures, a quarter of a ring3 period apart, with their edges."""
-    period = 1 / f_ext
-    closure = bench.closure(corner)
-    stop = closure + bench.lock_window(2 * period)
-    copies = [bench.Copy(k, code, START + k * period / 4, closure) for k in range(4)]
+    """The settle bench's four closures with their edges, and the end of their window."""
+    copies, stop = bench.settle_copies(corner, code, f_ext)
     return bench.closed_runs(corner, "settle", copies, stop), stop
-
-
-def divider_phase_deg(divider_rise, when):
-    before = np.searchsorted(divider_rise, when, side="right") - 1
-    if before < 0 or before + 1 >= divider_rise.size:
-        raise bench.BenchError(f"no divider edge on both sides of {when:.4g} s")
-    t0, t1 = divider_rise[before], divider_rise[before + 1]
-    return 360.0 * (when - t0) / (t1 - t0)
 
 
 def edge_map(omega_l, axis, start_deg, edges, f_osc, f_div):
@@ -75,7 +63,7 @@ def fit_lock(runs, f_osc, f_ext, level):
         phase, change = measure.phase_steps(ring, run.divider_rise, run.copy.closure)
         phases.append(phase)
         changes.append(change)
-        start = divider_phase_deg(run.divider_rise, run.copy.closure)
+        _, (start,) = measure.phases([run.copy.closure], run.divider_rise)
         _, track = measure.phases(ring[ring > run.copy.closure], run.divider_rise)
         starts.append(start)
         restarts.append(track[0] - start)

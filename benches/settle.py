@@ -5,23 +5,19 @@ import sys
 from benches import bench
 from trng import measure
 
-START = 1e-9
 
 
 def main():
     corner = bench.Corner()
     code, _ = bench.production_code(corner, diagnose=True)
     _, f_ext = bench.free_running(corner, "free")
-    period = 1 / f_ext
     bench.figure("f_ext_mhz", f_ext / 1e6)
-    after = bench.lock_window(2 * period)
 
     # FOUR START PHASES
-    closure = bench.closure(corner)
-    print(f"closure {closure * 1e9:g} ns after en")
-    copies = [bench.Copy(k, code, START + k * period / 4, closure) for k in range(4)]
+    copies, stop = bench.settle_copies(corner, code, f_ext)
+    print(f"closure {copies[0].closure * 1e9:g} ns after en")
     times, finals = [], []
-    for k, (settle, _) in enumerate(bench.copies_run(corner, "settle", copies, closure + after)):
+    for k, (settle, _) in enumerate(bench.copies_run(corner, "settle", copies, stop)):
         if settle is None:
             print(f"start phase {k}/4: not locked")
             return 1
